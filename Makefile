@@ -1,0 +1,20 @@
+TCLSH ?= tclsh
+CONFIG = signoff/tomquad.toml
+
+.PHONY: stim test qpsk signoff
+
+# stimulus files, generated and committed
+stim:
+	$(TCLSH) benches/stim/stimulus.tcl
+
+# measurement and stimulus tests
+test:
+	$(TCLSH) tests/run.tcl
+
+# QPSK burst on transistors at typical, prints the decoded figures
+qpsk:
+	signoff sim $(CONFIG) qpsk --corner tt
+
+# whole sign-off, as CI runs it
+signoff:
+	signoff run $(CONFIG)

@@ -1,0 +1,38 @@
+# QPSK burst figures from the chain's strobed outputs
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    error "SIGNOFF_DIR is not set"
+}
+set segments [measure::read_schedule [file join $root stim qpsk.sched]]
+set values [measure::segment_values [file join $env(SIGNOFF_DIR) wave.txt] [file join $root stim qpsk.sched]]
+set burst [measure::qpsk $values $segments]
+
+# Gain over the data symbols, offset removed
+set magnitudes {}
+set amplitudes {}
+foreach segment $segments {
+    if {[dict get $segment role] ne "data"} {
+        continue
+    }
+    lassign [dict get $values [dict get $segment label]] i q
+    set i [expr {$i - [dict get $burst offset_i]}]
+    set q [expr {$q - [dict get $burst offset_q]}]
+    lappend magnitudes [expr {hypot($i, $q)}]
+    lappend amplitudes [dict get $segment amp]
+}
+if {[lsort -unique $amplitudes] ne [lindex $amplitudes 0]} {
+    error "data symbols of unequal amplitude"
+}
+set mean [expr {[tcl::mathop::+ {*}$magnitudes] / [llength $magnitudes]}]
+set gain [measure::db [expr {$mean / [lindex $amplitudes 0]}]]
+
+set offset [expr {1e3 * max(abs([dict get $burst offset_i]), abs([dict get $burst offset_q]))}]
+
+puts "sign_errors = [dict get $burst sign_errors]"
+puts "symbols = [dict get $burst symbols]"
+puts [format "offset_mv = %.4f" $offset]
+puts [format "rotation_deg = %.2f" [dict get $burst rotation_deg]]
+puts [format "gain_db = %.3f" $gain]

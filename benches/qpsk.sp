@@ -1,0 +1,39 @@
+tomquad QPSK burst on transistors
+.param code=16
+.include ../cells/tomquad_top.sp
+.include lib/tomquad_match.sp
+.include lib/chain.inc
+.include stim/qpsk.inc
+
+.save v(strb) v(oip) v(oin) v(oqp) v(oqn) v(vdd) i(vsupply) v(xdut.iop) v(xdut.ion) v(xdut.iqp) v(xdut.iqn) v(xdut.vcma) v(xdut.vshift)
+.tran 10p {tstop}
+
+.control
+set num_threads=1
+run
+
+* sampled outputs for the post script
+set wr_singlescale
+set wr_vecnames
+let strb = v(strb)
+let iout = v(oip)-v(oin)
+let qout = v(oqp)-v(oqn)
+wrdata wave.txt strb iout qout
+
+* power with clocks running, over the burst
+meas tran supply_current avg i(vsupply) from=20n to=120n
+meas tran supply_voltage avg v(vdd) from=20n to=120n
+let power_mw = -supply_current*supply_voltage*1e3
+print power_mw
+
+* operating points
+meas tran drain_iop_v avg v(xdut.iop) from=20n to=120n
+meas tran drain_ion_v avg v(xdut.ion) from=20n to=120n
+meas tran drain_iqp_v avg v(xdut.iqp) from=20n to=120n
+meas tran drain_iqn_v avg v(xdut.iqn) from=20n to=120n
+meas tran vcma_v avg v(xdut.vcma) from=20n to=120n
+meas tran vshift_v avg v(xdut.vshift) from=20n to=120n
+meas tran follower_oip_v find v(oip) when v(strb)=0.6 rise=10
+meas tran follower_oqp_v find v(oqp) when v(strb)=0.6 rise=10
+.endc
+.end

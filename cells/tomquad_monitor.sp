@@ -1,0 +1,66 @@
+* tomquad_monitor: CK duty against a dead zone of 0.5 % of duty, from RC averages of CK and CKB
+
+.subckt tomquad_monitor CK CKB MON_HI MON_LO VDD VSS
+
+* CK average, two poles near 25 MHz, then a divider to about VDD/4 for the pmos input pairs
+* first pole, 30 kohm, wide for matching between the CK and CKB sides
+XR1K CK a1k VSS rppd w=2u l=231u
+* 0.2 pF, with the pole above leaves about 0.2 mV of ripple
+XC1K a1k VSS cap_cmim w=11.55u l=11.55u
+* second pole, same as the first
+XR2K a1k a2k VSS rppd w=2u l=231u
+* same as the first capacitor
+XC2K a2k VSS cap_cmim w=11.55u l=11.55u
+* top of the divider, about 1 % of its 60 kohm with the contact resistance, sets the dead zone
+XRTK a2k a3k VSS rppd w=2u l=4.15u
+* rest of the divider, brings the common mode down to about 0.3 V
+XRBK a3k VSS VSS rppd w=2u l=457u
+
+* CKB average, the same network
+* first pole
+XR1B CKB a1b VSS rppd w=2u l=231u
+* first capacitor
+XC1B a1b VSS cap_cmim w=11.55u l=11.55u
+* second pole
+XR2B a1b a2b VSS rppd w=2u l=231u
+* second capacitor
+XC2B a2b VSS cap_cmim w=11.55u l=11.55u
+* top of the divider
+XRTB a2b a3b VSS rppd w=2u l=4.15u
+* rest of the divider
+XRBB a3b VSS VSS rppd w=2u l=457u
+
+* bias, about 40 uA from a resistor, no reference is needed because only the offset matters
+* mirror reference, long for matching with the tails
+XMB1 pb pb VDD VDD sg13_lv_pmos w=4u l=1u
+* 15 kohm sets about 40 uA at 1.2 V
+XRB pb VSS VSS rppd w=1u l=57.7u
+
+* MON_HI when 0.99 avg(CK) is above avg(CKB), so the CK duty is above 1/1.99
+XCH a3k a2b MON_HI pb VDD VSS tomquad_monitor_comparator
+* MON_LO when 0.99 avg(CKB) is above avg(CK)
+XCL a3b a2k MON_LO pb VDD VSS tomquad_monitor_comparator
+
+.ends tomquad_monitor
+
+* Continuous-time comparator, output high when INP is above INN
+.subckt tomquad_monitor_comparator INP INN OUT PB VDD VSS
+* tail, one mirror unit
+XM5 tail PB VDD VDD sg13_lv_pmos w=4u l=1u
+* input pair, 160 um2 each for an offset sigma near 0.5 mV
+XM1 d1 INP tail VDD sg13_lv_pmos w=40u l=4u ng=8
+* other half of the pair
+XM2 d2 INN tail VDD sg13_lv_pmos w=40u l=4u ng=8
+* mirror load, long so that its own mismatch counts little
+XM3 d1 d1 VSS VSS sg13_lv_nmos w=4u l=4u
+* mirror output
+XM4 d2 d1 VSS VSS sg13_lv_nmos w=4u l=4u
+* gain stage, twice the load so that it takes the full mirror current at balance
+XM6 o2 d2 VSS VSS sg13_lv_nmos w=8u l=4u ng=2
+* current source of the gain stage, one mirror unit
+XM7 o2 PB VDD VDD sg13_lv_pmos w=4u l=1u
+* output inverter, minimum size
+XM8 OUT o2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* pmos of the inverter
+XM9 OUT o2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends tomquad_monitor_comparator

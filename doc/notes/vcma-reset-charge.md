@@ -1,0 +1,10 @@
+# VCMA pulled down by the resets
+
+In the first chain runs at tt VCMA sagged from 0.60 V to about 0.55 V, with a startup dip to 0.41 V. At
+readout the joined bank shares its charge with the XIP node, so after the bottom plates drop back the
+top plates end a few millivolts below VCMA, and every reset draws that charge back from VCMA (about
+40 uA in all). The 2 kohm divider turned that into tens of millivolts.
+
+The divider was cut to 600 ohm (0.5 mA), which leaves about 35 mV of sag (qpsk, tt, private deck). The
+drains follow VCMA through the CMFB, so the sag shifts the common mode only. A buffered VCMA, or a reset
+level taken from a replica of the joined node, would remove it.
