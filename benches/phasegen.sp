@@ -38,7 +38,7 @@ CP270 p270 0 0.2p
 
 .control
 set num_threads=1
-save v(p0) v(p90) v(p180) v(p270) v(ck) v(ckb) v(rstq) i(VDD)
+save v(p0) v(p90) v(p180) v(p270) v(ck) v(ckb) v(rstq) v(vdd) i(VDD)
 
 * reset state and start-up at the middle code
 alterparam code=16

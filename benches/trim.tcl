@@ -57,7 +57,7 @@ close $channel
 # Search deck
 
 # The monitor's averages start at the DC values of its dividers (0.75, 0.5 and 0.495 of the
-# clock's average), so 40 ns settle them to well under the dead zone.
+# clock's average), and the decision is read over the last 5 ns of 50.
 proc searchDeck {code duty} {
     global searchHeaderPath netlist
     set bits {}
@@ -96,16 +96,16 @@ Cp270 p270 0 0.2p
 + v(xmonitor.a1b)={0.75*(1-duty)*vdd} v(xmonitor.a2b)={0.5*(1-duty)*vdd} v(xmonitor.a3b)={0.495*(1-duty)*vdd}
 
 .options method=gear reltol=1e-4
-.tran 5p 40n 0 10p
+.tran 5p 50n 0 10p
 
 .control
 set num_threads=1
 save v(mon_hi) v(mon_lo) v(ck) v(vdd)
 run
 let supply = v(vdd)[0]
-meas tran hi avg v(mon_hi) from=35n to=40n
-meas tran lo avg v(mon_lo) from=35n to=40n
-meas tran ck_avg avg v(ck) from=30n to=40n
+meas tran hi avg v(mon_hi) from=45n to=50n
+meas tran lo avg v(mon_lo) from=45n to=50n
+meas tran ck_avg avg v(ck) from=40n to=50n
 let hi_level = hi/supply
 let lo_level = lo/supply
 let ck_duty = ck_avg/supply

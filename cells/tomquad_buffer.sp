@@ -8,8 +8,8 @@ XFQN XQN OQN VBN VDD VSS tomquad_buffer_follower
 .ends tomquad_buffer
 
 .subckt tomquad_buffer_follower IN OUT VBN VDD VSS
-* follower, about 8 mS at 0.5 mA so 2 pF settles in 1.5 ns
-XM1 VDD IN OUT VSS sg13_lv_nmos w=24u l=0.13u ng=4
+* follower, wide for a small VGS so the sink keeps 0.1 V at ss_hot, 2 pF settles in 1.5 ns
+XM1 VDD IN OUT VSS sg13_lv_nmos w=48u l=0.13u ng=8
 * sink, 40 VBN units of 12.5 uA, long for output resistance
 XM2 OUT VBN VSS VSS sg13_lv_nmos w=100u l=0.5u ng=20
 .ends tomquad_buffer_follower

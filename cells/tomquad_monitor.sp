@@ -47,16 +47,16 @@ XCL a3b a2k MON_LO pb VDD VSS tomquad_monitor_comparator
 .subckt tomquad_monitor_comparator INP INN OUT PB VDD VSS
 * tail, one mirror unit
 XM5 tail PB VDD VDD sg13_lv_pmos w=4u l=1u
-* input pair, 160 um2 each for an offset sigma near 0.5 mV
+* input pair, 160 um2 each, about as much gate as the 30 kohm averages can settle behind
 XM1 d1 INP tail VDD sg13_lv_pmos w=40u l=4u ng=8
 * other half of the pair
 XM2 d2 INN tail VDD sg13_lv_pmos w=40u l=4u ng=8
-* mirror load, long so that its own mismatch counts little
-XM3 d1 d1 VSS VSS sg13_lv_nmos w=4u l=4u
+* mirror load, 128 um2 and a low gm/I so that its mismatch adds little to the pair's
+XM3 d1 d1 VSS VSS sg13_lv_nmos w=8u l=16u
 * mirror output
-XM4 d2 d1 VSS VSS sg13_lv_nmos w=4u l=4u
+XM4 d2 d1 VSS VSS sg13_lv_nmos w=8u l=16u
 * gain stage, twice the load so that it takes the full mirror current at balance
-XM6 o2 d2 VSS VSS sg13_lv_nmos w=8u l=4u ng=2
+XM6 o2 d2 VSS VSS sg13_lv_nmos w=16u l=16u ng=2
 * current source of the gain stage, one mirror unit
 XM7 o2 PB VDD VDD sg13_lv_pmos w=4u l=1u
 * output inverter, minimum size

@@ -9,7 +9,8 @@ XMI1 cki CKIN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMI2 cki CKIN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * slew-rate-controlled duty adjuster
-* The slope of sra is set by rppd resistors, so that the step in duty holds over the corners.
+* The slope of sra is set by rppd resistors, so that the step in duty moves less over the corners
+* than it did with transistor banks.
 * The pull-down bank takes the DUTY bits on nmos switches and the pull-up bank the same bits on
 * pmos switches, so a code adds exactly what it removes on the other edge.
 * clock switches, wide so that the resistors alone set the slope
@@ -18,33 +19,53 @@ XMS1 sra cki srn VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XMS2 sra cki srp VDD sg13_lv_pmos w=24u l=0.13u ng=12
 * fixed pull-down, 62 units of 25 kohm keep the step near linear in code
 XRN0 srn VSS VSS rppd w=3u l=4.7u
-* binary pull-down units, 1 2 4 8 16 units, each behind a switch much smaller than its resistor
-XRN1 srn rn1 VSS rppd w=0.5u l=48.7u
-XMN1 rn1 DUTY0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XRN2 srn rn2 VSS rppd w=0.5u l=24.3u
-XMN2 rn2 DUTY1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XRN3 srn rn3 VSS rppd w=1u l=24.3u
-XMN3 rn3 DUTY2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XRN4 srn rn4 VSS rppd w=1u l=12.2u
-XMN4 rn4 DUTY3 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XRN5 srn rn5 VSS rppd w=2u l=12.2u
-XMN5 rn5 DUTY4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * fixed pull-up, 47 units, set by simulation so that code 16 balances the whole clock path
 XRP0 srp VDD VSS rppd w=3u l=6.2u
-* binary pull-up units, on for the zero bits, switches twice the nmos
+* binary pull-down units behind the DUTY switches, each switch well below its resistor
+* DUTY0, one unit
+XRN1 srn rn1 VSS rppd w=0.5u l=48.7u
+* switch, about 2 kohm against 25 kohm
+XMN1 rn1 DUTY0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+* DUTY1, two units
+XRN2 srn rn2 VSS rppd w=0.5u l=24.3u
+* switch, a sixth of its resistor
+XMN2 rn2 DUTY1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+* DUTY2, four units
+XRN3 srn rn3 VSS rppd w=1u l=24.3u
+* switch, a third of its resistor, the same size keeps the layout regular
+XMN3 rn3 DUTY2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+* DUTY3, eight units
+XRN4 srn rn4 VSS rppd w=1u l=12.2u
+* switch, scaled with its resistor
+XMN4 rn4 DUTY3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+* DUTY4, sixteen units
+XRN5 srn rn5 VSS rppd w=2u l=12.2u
+* switch, scaled with its resistor
+XMN5 rn5 DUTY4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* binary pull-up units, on for the zero bits
+* DUTY0, one unit
 XRP1 srp rp1 VSS rppd w=0.5u l=48.7u
+* switch, twice the nmos switch
 XMP1 rp1 DUTY0 VDD VDD sg13_lv_pmos w=2u l=0.13u
+* DUTY1, two units
 XRP2 srp rp2 VSS rppd w=0.5u l=24.3u
+* switch, twice the nmos switch
 XMP2 rp2 DUTY1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+* DUTY2, four units
 XRP3 srp rp3 VSS rppd w=1u l=24.3u
+* switch, twice the nmos switch
 XMP3 rp3 DUTY2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+* DUTY3, eight units
 XRP4 srp rp4 VSS rppd w=1u l=12.2u
+* switch, twice the nmos switch
 XMP4 rp4 DUTY3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* DUTY4, sixteen units
 XRP5 srp rp5 VSS rppd w=2u l=12.2u
+* switch, twice the nmos switch
 XMP5 rp5 DUTY4 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 * slope capacitor, 30 fF beside about 40 fF of device load, sets the step
 XCS sra VSS cap_cmim w=4.47u l=4.47u
-* restoring inverter, small to keep the slope node light
+* restoring inverter, sharpens the slope before the splitter so later thresholds matter little
 XMS3 srb sra VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 * twice the nmos
 XMS4 srb sra VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
@@ -54,7 +75,7 @@ XMS4 srb sra VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
 * for the missing inverter delay.
 * first CK inverter, same drive as the pass gate
 XMA1 cka srb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* twice the nmos
+* pmos widened until the CK falling edge meets the CKB rising edge
 XMA2 cka srb VDD VDD sg13_lv_pmos w=3.8u l=0.13u ng=2
 * pass gate, always on, sized for the delay of the inverter beside it
 XMB1 srb VDD ckb1 VSS sg13_lv_nmos w=1.5u l=0.13u

@@ -123,22 +123,27 @@ proc sample {frames i q} {
     return [list [expr {$::middle + $frames * $measure::frame}] $i $q]
 }
 
-test assign-one-frame {a mid-window sample lands in each segment, a later one in none} -body {
-    measure::assign [list [sample 0 1 2] [sample 1 3 4] [sample 2 5 6] [sample 3 7 8]] $frames
+test assign-one-frame {a sample centred in each segment lands there, earlier and later ones in none} -body {
+    measure::assign [list [sample -1 9 9] [sample 0 1 2] [sample 1 3 4] [sample 2 5 6] [sample 3 7 8]] $frames
 } -result {a {1 2} b {3 4} c {5 6}}
 
-test assign-edges {the guarded span may touch both segment edges} -body {
+test assign-edges {the input centre may lie exactly the margin from either segment edge} -body {
     list [measure::assign [list [list $earliest 1 0]] [lrange $frames 0 0]] \
         [measure::assign [list [list $latest 2 0]] [lrange $frames 0 0]]
 } -result {{a {1 0}} {a {2 0}}}
 
-test assign-early {a sample whose span starts before the segment is not taken} -body {
+test assign-early {a sample centred less than the margin after the segment start is not taken} -body {
     measure::assign [list [list [expr {$earliest - $nudge}] 1 0]] [lrange $frames 0 0]
 } -returnCodes error -match glob -result {*a * got no sample*}
 
-test assign-late {a sample whose span ends after the segment is not taken} -body {
+test assign-late {a sample centred less than the margin before the segment end is not taken} -body {
     measure::assign [list [list [expr {$latest + $nudge}] 1 0]] [lrange $frames 0 0]
 } -returnCodes error -match glob -result {*a * got no sample*}
+
+test assign-boundary {a sample centred on the edge between two segments is taken by neither} -body {
+    set boundary [expr {$middle + $measure::frame / 2}]
+    measure::assign [list [sample 0 1 0] [list $boundary 2 0] [sample 1 3 0]] [lrange $frames 0 1]
+} -result {a {1 0} b {3 0}}
 
 test assign-two-frames {a two-frame segment keeps the later of two samples} -body {
     measure::assign [list [sample 0 1 0] [sample 1 2 0]] [synth::segments {{long tone 2 2.4e9 0 1}}]
@@ -147,6 +152,10 @@ test assign-two-frames {a two-frame segment keeps the later of two samples} -bod
 test assign-too-many {more samples than frames allow fails} -body {
     measure::assign [list [sample 0 1 0] [sample 0.5 2 0] [sample 1 3 0]] [synth::segments {{long tone 2 2.4e9 0 1}}]
 } -returnCodes error -match glob -result {*3 samples*}
+
+test assign-too-many-one-frame {two samples in a one-frame segment fail} -body {
+    measure::assign [list [list $earliest 1 0] [list $latest 2 0]] [lrange $frames 0 0]
+} -returnCodes error -match glob -result {*2 samples*}
 
 # Figures on responses
 
@@ -268,11 +277,31 @@ test segment-values-chain {a synthetic chain run reads back the response of each
     lappend result [near [lindex [dict get $values quiet_0] 1] 0 1e-12]
 } -result {20 1 1}
 
-test segment-values-late {strobes 1 ns late leave segments without a sample} -body {
+test segment-values-late {strobes later than the margin allows leave segments without a sample} -body {
+    set shift [expr {$measure::frame / 2 - $measure::margin + 0.1e-9}]
     set wave [synth::chain late.txt $burst [list synth::response {default {2.0 2.0}} 0 0 {0 0} 0] \
-        [expr {[synth::phase $burst] + 1e-9}]]
+        [expr {[synth::phase $burst] + $shift}]]
     measure::segment_values $wave [file join $root benches stim qpsk.sched]
 } -returnCodes error -match glob -result {*got no sample*}
+
+test segment-values-strobe-delay {strobes 0.5 ns later or earlier still read every QPSK segment} -body {
+    set result {}
+    foreach shift {0.5e-9 -0.5e-9} {
+        set response [list synth::response {default {2.0 2.0}} 30 0 {0.01 -0.02} 0]
+        set wave [synth::chain delay.txt $burst $response [expr {[synth::phase $burst] + $shift}]]
+        set values [measure::segment_values $wave [file join $root benches stim qpsk.sched]]
+        set right 0
+        foreach segment $burst {
+            lassign [{*}$response $segment] i q
+            lassign [dict get $values [dict get $segment label]] gotI gotQ
+            if {[near $gotI $i 1e-9] && [near $gotQ $q 1e-9]} {
+                incr right
+            }
+        }
+        lappend result [dict size $values] $right
+    }
+    set result
+} -result {20 20 20 20}
 
 synth::cleanup
 cleanupTests

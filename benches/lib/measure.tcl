@@ -7,7 +7,9 @@ namespace eval measure {
     # A sample at strobe time ts stands for the RF input over [ts - early, ts - late]
     variable early 7.21e-9
     variable late 1.90e-9
-    variable guard 0.35e-9
+
+    # A sample counts only when the centre of that span is this far inside its segment
+    variable margin 1.0e-9
 
     # Comparisons of times allow this much rounding
     variable epsilon 1e-15
@@ -175,11 +177,11 @@ proc measure::assign {samples segments} {
     variable frame
     variable early
     variable late
-    variable guard
+    variable margin
     variable epsilon
 
-    # Span of input that a sample stands for, after the guards
-    set span [expr {$early - $late - 2 * $guard}]
+    # Strobe delay after the centre of the input a sample stands for
+    set delay [expr {($early + $late) / 2}]
 
     set values [dict create]
     foreach segment $segments {
@@ -188,15 +190,14 @@ proc measure::assign {samples segments} {
         set end [dict get $segment end]
         set found {}
         foreach sample $samples {
-            set ts [lindex $sample 0]
-            if {$ts - $early + $guard >= $start - $epsilon && $ts - $late - $guard <= $end + $epsilon} {
+            set centre [expr {[lindex $sample 0] - $delay}]
+            if {$centre >= $start + $margin - $epsilon && $centre <= $end - $margin + $epsilon} {
                 lappend found $sample
             }
         }
 
-        # A segment longer than one frame holds one whole sample for each extra frame,
-        # so we allow that many and keep the last, which has settled longest.
-        set allowed [expr {int(floor(($end - $start - $span) / $frame + 1e-9)) + 1}]
+        # One sample a frame at most. The last is kept because it has settled longest.
+        set allowed [expr {max(1, int(round(($end - $start) / $frame)))}]
         if {![llength $found]} {
             error "segment $label ([Nanoseconds $start] to [Nanoseconds $end] ns) got no sample"
         }

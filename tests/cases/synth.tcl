@@ -70,10 +70,12 @@ proc synth::schedule {name segments} {
     return [write $name $text]
 }
 
-# Strobe times whose guarded input span lies inside the segment, as measure::assign takes them
+# Strobe times whose input centre lies at least the margin inside the segment, as measure::assign
+# takes them
 proc synth::window {segment} {
-    return [list [expr {[dict get $segment start] + $measure::early - $measure::guard}] \
-        [expr {[dict get $segment end] + $measure::late + $measure::guard}]]
+    set delay [expr {($measure::early + $measure::late) / 2}]
+    return [list [expr {[dict get $segment start] + $measure::margin + $delay}] \
+        [expr {[dict get $segment end] - $measure::margin + $delay}]]
 }
 
 # Strobe phase that puts the sample of a one-frame segment in the middle of its window, for
@@ -84,8 +86,8 @@ proc synth::phase {segments} {
     return [expr {fmod(($earliest + $latest) / 2, $measure::frame)}]
 }
 
-# Chain model: strobes every frame at the given phase. A sample whose guarded input span lies
-# inside a segment reads the response to it, any other sample reads junk.
+# Chain model: strobes every frame at the given phase. A sample whose input centre lies at least
+# the margin inside a segment reads the response to it, any other sample reads junk.
 proc synth::chain {name segments response {phase {}} {junk {7.0 -7.0}}} {
     if {$phase eq ""} {
         set phase [phase $segments]

@@ -5,6 +5,6 @@ readout the joined bank shares its charge with the XIP node, so after the bottom
 top plates end a few millivolts below VCMA, and every reset draws that charge back from VCMA (about
 40 uA in all). The 2 kohm divider turned that into tens of millivolts.
 
-The divider was cut to 600 ohm (0.5 mA), which leaves about 35 mV of sag (qpsk, tt, private deck). The
+The divider was cut to 600 ohm (0.5 mA), which left about 35 mV of sag at tt and 94 mV at ss_cold (qpsk, signoff sim), and then to 400 ohm (0.75 mA). The
 drains follow VCMA through the CMFB, so the sag shifts the common mode only. A buffered VCMA, or a reset
 level taken from a replica of the joined node, would remove it.
