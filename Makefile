@@ -14,6 +14,7 @@ test:
 # QPSK burst on transistors at typical, prints the decoded figures
 qpsk:
 	signoff sim $(CONFIG) qpsk --corner tt
+	grep -E '^(sent|decoded):' build/signoff/tomquad.sim.qpsk/spec/qpsk/tt/post.log
 
 # whole sign-off, as CI runs it
 signoff:

@@ -1,9 +1,4 @@
-* tomquad_array: four-path charge-domain sampler with charge-sharing FIR and I/Q cross-connection
-*
-* Each side integrates its Gm output through a window switch onto one unit of the bank that is filling.
-* After four windows EV joins that bank with the opposite path's bank of the other side on one output node,
-* which forms the sum 1 + z^-1 + z^-2 + z^-3 and the I/Q cross-connection in one step. The bank's bottom
-* plates are lifted to VSHIFT for readout, so the output sits in the followers' range.
+* tomquad_array: four-path charge sampler, charge-sharing FIR and I/Q cross-connection
 
 .subckt tomquad_array IOP ION IQP IQN P0 P90 P180 P270
 + SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7

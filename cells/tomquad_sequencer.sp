@@ -1,11 +1,7 @@
 * tomquad_sequencer: unit select, evaluate, lift and reset timing of the array
-*
-* Each path has its own four-bit Johnson counter, stepped by the falling edge of its phase, so its select
-* lines change only while its window switch is open. All four counters leave reset together and count the
-* same locked clock, so they stay aligned: for unit k the windows fall in the order P180, P270, P0, P90.
-* Counter states 0-3 fill bank A and 4-7 fill bank B. The P0 counter times I readout and the P90 counter Q
-* readout: a bank is lifted and joined in the three states after it fills and reset in the last of them.
-* STRB rises 1.9 ns after I readout starts, where both I and Q have settled.
+
+* Each path's counter steps on the falling edge of its own phase, so its selects change only while its
+* window switch is open. The four counters stay aligned only because they leave the same reset together.
 
 .subckt tomquad_sequencer P0 P90 P180 P270 RSTQ
 + SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it by hand, before any circuit existed. Each row
-below is one case that held, with what was changed and the run that now covers it. DR1 to DR9 came from
-the first reading of the plan. SR1 to SR4 came from a second reading of the plan against the
-specification, and were then checked against the first transistor cut.
+The plan was checked by working concrete cases through it before any circuit existed. Each row below is
+one case that held, with what was changed and the run that now covers it. DR1 to DR9 came from the first
+reading of the plan. SR1 to SR4 came from a second reading of the plan against the specification, and
+their fixes went into the first transistor cut.
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +95,7 @@ specification, and were then checked against the first transistor cut.
    * - SR4
      - The outputs are valid for about 2 ns of each 5 ns frame, and nothing told the next stage when.
      - serious
-     - A 200 MHz strobe output (STRB) rises 1.9 ns after I readout starts and 0.6 ns before I reset.
-       Every chain bench samples the outputs on STRB.
-     - qpsk, tones, compress and trim benches
+     - A 200 MHz strobe output (STRB) rises while I and Q are settled. Over the four corners the I
+       outputs have had 1.60 to 1.75 ns to settle and hold 0.90 to 1.26 ns after the edge, and Q 1.29 to
+       1.43 ns and 1.21 to 1.58 ns. Every chain bench samples the outputs on STRB.
+     - qpsk bench prints the four strobe margins, every chain bench samples on STRB

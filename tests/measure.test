@@ -236,6 +236,19 @@ test qpsk-rotation {a 70 degree rotation and an offset are removed} -body {
         [near [dict get $result offset_i] 0.01 1e-12] [near [dict get $result offset_q] -0.02 1e-12]
 } -result {0 16 1 1 1}
 
+test qpsk-decoded {the decided phases equal the sent ones, and a mirror turns 45 into 315} -body {
+    set sent {}
+    foreach segment $burst {
+        if {[dict get $segment role] eq "data"} {
+            lappend sent [dict get $segment label] [expr {int([dict get $segment phase])}]
+        }
+    }
+    set clean [dict get [measure::qpsk [burst_values 4.0 -35 {0.003 0} 0] $burst] decoded]
+    set mirrored [dict get [measure::qpsk [burst_values 4.0 0 {0 0} 1] $burst] decoded]
+    set first [lindex $sent 1]
+    list [expr {$clean eq $sent}] $first [dict get $mirrored [lindex $sent 0]]
+} -result {1 45 315}
+
 test qpsk-large-rotation {a rotation of -160 degrees is removed too} -body {
     set result [measure::qpsk [burst_values 0.5 -160 {0 0} 0] $burst]
     list [dict get $result sign_errors] [near [dict get $result rotation_deg] -160 1e-9]

@@ -1,6 +1,9 @@
 # Measurements on the sampled I and Q outputs of the chain
 
 namespace eval measure {
+    # Folder of this file, benches/lib
+    variable home [file dirname [file normalize [info script]]]
+
     # Frame timing
     variable frame 5e-9
 
@@ -18,12 +21,7 @@ namespace eval measure {
 # Wave file
 
 proc measure::read_wave {path} {
-    if {![file readable $path]} {
-        error "wave file $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [ReadLines $path "wave file"]
 
     set header {}
     set lineNumber 0
@@ -90,12 +88,7 @@ proc measure::IsFinite {value} {
 # Segment table
 
 proc measure::read_schedule {path} {
-    if {![file readable $path]} {
-        error "schedule $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [ReadLines $path schedule]
 
     set segments {}
     set labels [dict create]
@@ -299,6 +292,7 @@ proc measure::qpsk {values segments} {
     # Derotate and decide signs
     set errors 0
     set symbols 0
+    set decoded {}
     foreach segment $segments {
         if {[dict get $segment role] ne "data" || ![dict exists $values [dict get $segment label]]} {
             continue
@@ -322,10 +316,35 @@ proc measure::qpsk {values segments} {
             incr errors
         }
         incr symbols
+
+        # Decided symbol as its phase, 45 135 225 or 315 degrees
+        set decidedPhase [expr {$zQ > 0 ? ($zI > 0 ? 45 : 135) : ($zI > 0 ? 315 : 225)}]
+        lappend decoded [dict get $segment label] $decidedPhase
     }
 
-    return [dict create sign_errors $errors symbols $symbols \
+    return [dict create sign_errors $errors symbols $symbols decoded $decoded \
         offset_i $offsetI offset_q $offsetQ rotation_deg [expr {$rotation * 180 / $pi}]]
+}
+
+proc measure::ReadLines {path what} {
+    if {![file readable $path]} {
+        error "$what $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+# Segments and sampled values of one chain bench run, for the post scripts
+proc measure::bench_run {name} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    variable home
+    set schedule [file join [file dirname $home] stim $name.sched]
+    return [dict create segments [read_schedule $schedule] \
+        values [segment_values [file join $::env(SIGNOFF_DIR) wave.txt] $schedule]]
 }
 
 proc measure::Value {values label} {

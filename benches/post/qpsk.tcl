@@ -3,11 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    error "SIGNOFF_DIR is not set"
-}
-set segments [measure::read_schedule [file join $root stim qpsk.sched]]
-set values [measure::segment_values [file join $env(SIGNOFF_DIR) wave.txt] [file join $root stim qpsk.sched]]
+set run [measure::bench_run qpsk]
+set segments [dict get $run segments]
+set values [dict get $run values]
 set burst [measure::qpsk $values $segments]
 
 # Gain over the data symbols, offset removed
@@ -30,6 +28,23 @@ set mean [expr {[tcl::mathop::+ {*}$magnitudes] / [llength $magnitudes]}]
 set gain [measure::db [expr {$mean / [lindex $amplitudes 0]}]]
 
 set offset [expr {1e3 * max(abs([dict get $burst offset_i]), abs([dict get $burst offset_q]))}]
+
+# Decoded data symbols, as phases in degrees
+set sentLine {}
+set decodedLine {}
+foreach segment $segments {
+    if {[dict get $segment role] eq "data"} {
+        lappend sentLine [expr {int([dict get $segment phase])}]
+        set label [dict get $segment label]
+        if {[dict exists $burst decoded $label]} {
+            lappend decodedLine [dict get $burst decoded $label]
+        } else {
+            lappend decodedLine -
+        }
+    }
+}
+puts "sent:    $sentLine"
+puts "decoded: $decodedLine"
 
 puts "sign_errors = [dict get $burst sign_errors]"
 puts "symbols = [dict get $burst symbols]"

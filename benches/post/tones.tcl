@@ -3,12 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    error "SIGNOFF_DIR is not set"
-}
-set schedule [file join $root stim tones.sched]
-set segments [measure::read_schedule $schedule]
-set values [measure::segment_values [file join $env(SIGNOFF_DIR) wave.txt] $schedule]
+set run [measure::bench_run tones]
+set segments [dict get $run segments]
+set values [dict get $run values]
 
 # Responses to carrier phases 0 and 90, each reversed against its opposite
 foreach tone {fc f2g6 f3g2} {
