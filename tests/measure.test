@@ -301,7 +301,9 @@ test segment-values-strobe-delay {strobes 0.5 ns later or earlier still read eve
     set result {}
     foreach shift {0.5e-9 -0.5e-9} {
         set response [list synth::response {default {2.0 2.0}} 30 0 {0.01 -0.02} 0]
-        set wave [synth::chain delay.txt $burst $response [expr {[synth::phase $burst] + $shift}]]
+        # the same strobe train, wrapped into the first frame so the wave starts at t >= 0
+        set phase [expr {fmod([synth::phase $burst] + $shift + $measure::frame, $measure::frame)}]
+        set wave [synth::chain delay.txt $burst $response $phase]
         set values [measure::segment_values $wave [file join $root benches stim qpsk.sched]]
         set right 0
         foreach segment $burst {

@@ -9,8 +9,8 @@ Ibias vdd ibias 100u
 Vclock clock_source 0 PULSE(0 {vdd} 0 30p 30p 282.5p 625p)
 Rclock clock_source ckin 50
 
-* reset released between retiming edges
-Vreset reset_source 0 PWL(0 0 2.3n 0 2.33n {vdd})
+* reset released between retiming edges, 0.2 ns or more from a CK rising edge at every corner
+Vreset reset_source 0 PWL(0 0 2.17n 0 2.2n {vdd})
 Rreset reset_source rstb 1k
 
 * duty code, static

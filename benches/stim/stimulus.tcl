@@ -1,6 +1,6 @@
 # RF stimulus for the chain benches: writes NAME.inc and NAME.sched beside this script
 
-set first_start 22.93e-9
+set first_start 22.99e-9
 
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
