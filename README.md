@@ -41,7 +41,8 @@ decimates to 200 MS/s. The window nulls 3.2 GHz and the sum nulls 2.6 GHz, which
 
 ## Results
 
-All figures below come from one `signoff run signoff/tomquad.toml` on a clean clone (2026-12-19),
+All figures below come from one `.ci/run` (`signoff run signoff/tomquad.toml`) on a clean clone of commit
+dc5aa99 (2026-12-19),
 simulated on the schematic (no layout is drawn yet) with estimated wire loads. The worst corner of each
 row is given. The noise figure is an estimate from .noise and folded kT/C, because ngspice has no periodic
 noise analysis.
@@ -52,21 +53,21 @@ noise analysis.
 | qpsk_corners | 0 sign errors | 0 | qpsk, every corner | met |
 | qpsk_length | at least 16 symbols | 16 | qpsk, every corner | met |
 | power | at most 16 mW | 14.65 mW | qpsk, tt | met |
-| reject_3g2 | at least 20 dB | 21.57 dB | tones, ss_hot | met |
-| reject_2g6 | at least 20 dB | 17.66 dB | tones, ss_cold | open |
-| reject_2g6_mismatch | at least 20 dB | 27.78 dB | tones, tt, 5 samples | met |
-| xtalk | at most -18 dB | -21.87 dB | trim, ss_cold | met |
-| xtalk_mismatch | at most -18 dB | -17.01 dB | trim, tt sample 4 | open |
-| compression | within 1 dB | +0.29 dB | compress, ss_hot | met |
+| reject_3g2 | at least 20 dB | 20.64 dB | tones, ss_hot | met |
+| reject_2g6 | at least 20 dB | 18.26 dB | tones, ss_cold | open |
+| reject_2g6_mismatch | at least 20 dB | 27.91 dB | tones, tt, 5 samples | met |
+| xtalk | at most -18 dB | -23.57 dB | trim, ss_cold | met |
+| xtalk_mismatch | at most -18 dB | -17.39 dB | trim, tt sample 4 | open |
+| compression | within 1 dB | -0.28 dB | compress, ss_hot | met |
 | noise_figure | at most 18 dB | 20.06 dB (estimate) | noise, tt | open |
 | cmfb_stability | at least 45 degrees | 50.6 degrees | cmfb, ff_cold | met |
 | model_gain | within 1 dB | not built | | open |
 | cal_bench, cal_reset, flow rows | | not built | | open |
 
-Reported rows: output offset 0.14 mV at most (qpsk, ss_cold), crosstalk before trim -18.52 dB at tt and
--14.87 dB at worst over mismatch (trim), crosstalk after trim -21.87 dB at worst against the -25 dB stretch
+Reported rows: output offset 0.14 mV at most (qpsk, ss_cold), crosstalk before trim -18.88 dB at tt and
+-15.02 dB at worst over mismatch (trim), crosstalk after trim -23.57 dB at worst against the -25 dB stretch
 goal (trim, ss_cold). Conversion gain from the available source voltage to OIP - OIN is -7.4 dB at tt,
--13.8 dB at ss_cold and -3.5 dB at ff_cold (qpsk). Every open row stands in signoff/pending with its
+-13.8 dB at ss_cold and -3.6 dB at ff_cold (qpsk). Every open row stands in signoff/pending with its
 figure, and each has a note in doc/notes/.
 
 ## Tools
@@ -100,7 +101,7 @@ generated files are committed.
 
 The times were taken with eight runs sharing eight cores. The first whole-chain deck (benches/chain.sp,
 40 ns at tt) took 3.0 minutes alone, about 4.5 s for each simulated nanosecond. The whole spec check took
-33 minutes on eight cores, and the planted fault adds one qpsk run at tt.
+33 minutes on eight cores, and the planted fault adds one qpsk run at tt (9 minutes).
 
 Each chain bench drives the chip from a 100 ohm differential source through a high-pass L-match (inductor
 with the series loss of Q = 10), the clock from 50 ohm with 30 ps edges, and loads every output with a
