@@ -11,7 +11,7 @@ stim:
 test:
 	$(TCLSH) tests/run.tcl
 
-# QPSK burst on transistors at typical, prints the decoded figures
+# QPSK burst on transistors at typical, prints its figures and the sent and decoded symbols
 qpsk:
 	signoff sim $(CONFIG) qpsk --corner tt
 	grep -E '^(sent|decoded):' build/signoff/tomquad.sim.qpsk/spec/qpsk/tt/post.log

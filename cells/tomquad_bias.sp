@@ -16,7 +16,7 @@ XCCB VCMA VSS cap_cmim w=57.7u l=57.7u  $ 5 pF
 XCCC VCMA VSS cap_cmim w=57.7u l=57.7u  $ 5 pF
 XCCD VCMA VSS cap_cmim w=57.7u l=57.7u  $ 5 pF
 
-* VSHIFT, about 0.4 V at 1.2 V
+* VSHIFT, about 0.48 V at tt and 0.31 V at ss_cold (qpsk averages)
 * Every lift draws about 0.3 mA on average into the bottom plates, which a divider can't supply, so an NMOS
 * follower drives VSHIFT and the divider only sets its gate.
 XRSGT VDD VSHIFTG VSS rppd w=0.5u l=11.5u $ 6 kohm, gate divider at 0.85 VDD
