@@ -3,7 +3,7 @@ tomquad gm common-mode loop bench
 * supply and bias
 VDD vdd 0 {vdd}
 IBIAS 0 ibias dc 100u
-XBIAS ibias vcma vshift vbn vdd 0 tomquad_bias
+XBIAS ibias vcma vbn vdd 0 tomquad_bias
 
 * inputs terminated by the source and match, signal off
 RSP 0 srcp 50
@@ -38,34 +38,10 @@ ac dec 40 1e3 10e9
 let ix = i(vz)
 let ti = ix/(1-ix)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tmag = abs(t)
-let tph = 180/pi*cph(t)
 
-* unity crossing and margin
-let n = length(tmag)
-let k = 1
-let unity = 0
-let pm = 0
-while k lt n
-  if (tmag[k-1] ge 1) and (tmag[k] lt 1)
-    if unity eq 0
-      let frac = (log10(tmag[k-1]))/(log10(tmag[k-1]) - log10(tmag[k]))
-      let unity = real(frequency[k-1]) * (real(frequency[k])/real(frequency[k-1]))^frac
-      let pm = 180 + tph[k-1] + frac*(tph[k] - tph[k-1])
-    end
-  end
-  let k = k + 1
-end
-let dc_loop_db = 20*log10(tmag[0])
-if unity gt 0
-  let unity_mhz = unity/1e6
-  echo "dc_loop_gain_db = $&dc_loop_db"
-  echo "unity_mhz = $&unity_mhz"
-  echo "phase_margin_deg = $&pm"
-else
-  echo "cmfb: loop gain never crosses unity, dc gain $&dc_loop_db dB"
-  quit 1
-end
+* negative feedback at DC and the worst margin over every unity crossing
+.include benches/lib/loop_margin.inc
+
 op
 let vcm = (v(iop)+v(ion)+v(iqp)+v(iqn))/4 - v(vcma)
 let vcm_mv = 1e3*vcm

@@ -1,11 +1,11 @@
 tomquad compression, small signal and -15 dBm, on transistors
-.param code=16
+.param code=16 code_after=16
 .include ../cells/tomquad_top.sp
 .include lib/tomquad_match.sp
 .include lib/chain.inc
 .include stim/compress.inc
 
-.save v(strb) v(oip) v(oin) v(oqp) v(oqn)
+.save v(strb) v(oip) v(oin) v(oqp) v(oqn) v(xdut.p0) v(xdut.p90) v(xdut.p180) v(xdut.p270) v(xdut.evia) v(xdut.evib) v(xdut.evqa) v(xdut.evqb)
 .tran 10p {tstop}
 
 .control
@@ -18,7 +18,13 @@ set wr_vecnames
 let strb = v(strb)
 let iout = v(oip)-v(oin)
 let qout = v(oqp)-v(oqn)
-wrdata wave.txt strb iout qout
+let p0 = v(xdut.p0)
+let p90 = v(xdut.p90)
+let p180 = v(xdut.p180)
+let p270 = v(xdut.p270)
+let evi = v(xdut.evia)+v(xdut.evib)
+let evq = v(xdut.evqa)+v(xdut.evqb)
+wrdata wave.txt strb iout qout p0 p90 p180 p270 evi evq
 
 * follower sinks at the strobe in the -15 dBm segments
 meas tran strobe_large when v(strb)=0.6 rise=1 td=52n

@@ -4,22 +4,37 @@ tomquad gm block bench
 * supply and bias
 VDD vdd 0 {vdd}
 IBIAS 0 ibias dc 100u
-XBIAS ibias vcma vshift vbn vdd 0 tomquad_bias
+XBIAS ibias vcma vbn vdd 0 tomquad_bias
 XGM rfp rfn iop ion iqp iqn vcma vbn cmo cmo vdd 0 tomquad_gm
 
 * 100 ohm differential source, one volt of EMF, 0.5 V available
-VSP sp 0 dc 0 ac 0.5
-VSN sn 0 dc 0 ac 0.5 180
-RSP sp srcp 50
-RSN sn srcn 50
+VSP emfp 0 dc 0 ac 0.5 sin(0 0 2.4G)
+VSN emfn 0 dc 0 ac 0.5 180 sin(0 0 2.4G)
+RSP emfp srcp 50
+RSN emfn srcn 50
 XMATCH srcp srcn rfp rfn tomquad_match
 
-* outputs held at VCMA
-EHOLD hold 0 vcma 0 1
-VIOP iop hold dc 0 ac 0
-VION ion hold dc 0 ac 0
-VIQP iqp hold dc 0 ac 0
-VIQN iqn hold dc 0 ac 0
+* outputs held at VCMA, stepped by VSWING for the window swing
+EHOLD held 0 vcma 0 1
+VSWING hold held dc 0
+VIOP iop hiop dc 0 ac 0
+VION ion hion dc 0 ac 0
+VIQP iqp hiqp dc 0 ac 0
+VIQN iqn hiqn dc 0 ac 0
+RHIOP hiop hold 1m
+RHION hion hold 1m
+RHIQP hiqp hold 1m
+RHIQN hiqn hold 1m
+
+* one array unit on each output, joined only while the hold is lifted
+RLIOP iop uiop 1e9
+RLION ion uion 1e9
+RLIQP iqp uiqp 1e9
+RLIQN iqn uiqn 1e9
+XCUA uiop 0 cap_cmim w=22.36u l=22.36u
+XCUB uion 0 cap_cmim w=22.36u l=22.36u
+XCUC uiqp 0 cap_cmim w=22.36u l=22.36u
+XCUD uiqn 0 cap_cmim w=22.36u l=22.36u
 
 .control
 set num_threads=1
@@ -35,10 +50,8 @@ let imbalance_pct = 100*iout/itail
 let vtail_n = v(xgm.sna)
 let vtail_p = v(vdd)-v(xgm.spa)
 let v_vcma = v(vcma)
-let v_vshift = v(vshift)
-let v_vbn = v(vbn)
-let v_cmo = v(cmo)
 let v_drain = v(iop)
+let vcma_frac = v(vcma)/v(vdd)
 let opok = (idd_ma gt 1) and (idd_ma lt 10)
 if opok
   echo "idd_ma = $&idd_ma"
@@ -47,15 +60,35 @@ if opok
   echo "vtail_p_v = $&vtail_p"
   echo "vdrain_v = $&v_drain"
   echo "vcma_v = $&v_vcma"
-  echo "vshift_v = $&v_vshift"
-  echo "vbn_v = $&v_vbn"
-  echo "cmo_v = $&v_cmo"
+  echo "vcma_over_vdd = $&vcma_frac"
 else
   echo "gm: operating point out of range, idd = $&idd_ma mA"
   quit 1
 end
 
-* transconductance at the carrier
+* NMOS inputs with the drains 0.1 V under VCMA
+* Margin is vds - vdss of the worst input device, positive while saturated.
+alter vswing dc = -0.1
+op
+let m1 = @n.xgm.xnai.nsg13_lv_nmos[vds] - @n.xgm.xnai.nsg13_lv_nmos[vdss]
+let m2 = @n.xgm.xnaq.nsg13_lv_nmos[vds] - @n.xgm.xnaq.nsg13_lv_nmos[vdss]
+let m3 = @n.xgm.xnbi.nsg13_lv_nmos[vds] - @n.xgm.xnbi.nsg13_lv_nmos[vdss]
+let m4 = @n.xgm.xnbq.nsg13_lv_nmos[vds] - @n.xgm.xnbq.nsg13_lv_nmos[vdss]
+let nsat_margin_mv = 1e3*vecmin(vecmin(m1,m2),vecmin(m3,m4))
+echo "nmos_sat_margin_mv = $&nsat_margin_mv"
+
+* PMOS inputs with the drains 0.1 V over VCMA
+alter vswing dc = 0.1
+op
+let m1 = @n.xgm.xpai.nsg13_lv_pmos[vds] - @n.xgm.xpai.nsg13_lv_pmos[vdss]
+let m2 = @n.xgm.xpaq.nsg13_lv_pmos[vds] - @n.xgm.xpaq.nsg13_lv_pmos[vdss]
+let m3 = @n.xgm.xpbi.nsg13_lv_pmos[vds] - @n.xgm.xpbi.nsg13_lv_pmos[vdss]
+let m4 = @n.xgm.xpbq.nsg13_lv_pmos[vds] - @n.xgm.xpbq.nsg13_lv_pmos[vdss]
+let psat_margin_mv = 1e3*vecmin(vecmin(m1,m2),vecmin(m3,m4))
+echo "pmos_sat_margin_mv = $&psat_margin_mv"
+alter vswing dc = 0
+
+* transconductance and match at the carrier
 ac lin 1 2.4G 2.4G
 let vg = v(rfp)-v(rfn)
 let g_ms = 1e3*real(i(viop)/vg)
@@ -63,15 +96,80 @@ let g_iqp_ms = 1e3*real(i(viqp)/vg)
 let g_ion_ms = -1e3*real(i(vion)/vg)
 let g_iqn_ms = -1e3*real(i(viqn)/vg)
 let g_avail_ms = 1e3*abs(i(viop))/0.5
-let gain_gate_v_per_v = abs(vg)/0.5
-let zin = v(srcp,srcn)/((v(sp)-v(srcp))/50)
-let s11_db = 20*log10(abs((zin-100)/(zin+100)))
 echo "g_ms = $&g_ms"
 echo "g_iqp_ms = $&g_iqp_ms"
 echo "g_ion_ms = $&g_ion_ms"
 echo "g_iqn_ms = $&g_iqn_ms"
 echo "g_avail_ms = $&g_avail_ms"
+
+* output resistance at 100 MHz and drain capacitance at the carrier, IOP against ION
+* A differential drive keeps the common-mode loop out of both figures.
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @viop[acmag] = 1
+alter @vion[acmag] = 1
+alter @vion[acphase] = 180
+ac lin 1 100e6 100e6
+let rout_kohm = -1e-3/real(i(viop))
+let rout_cu_ns = rout_kohm*1e3*0.75e-12*1e9
+echo "rout_kohm = $&rout_kohm"
+echo "rout_cu_ns = $&rout_cu_ns"
+ac lin 1 2.4G 2.4G
+let cp_ff = -1e15*imag(i(viop))/(2*pi*2.4e9)
+echo "cp_ff = $&cp_ff"
+
+* compression, carrier at -15 dBm against -40 dBm available
+* The EMF amplitude is sqrt(8 R P), 0.159 V at -15 dBm into 100 ohm, half on each side.
+alter @viop[acmag] = 0
+alter @vion[acmag] = 0
+option reltol=1e-4
+alter @vsp[sin] = [ 0 4.472e-3 2.4e9 ]
+alter @vsn[sin] = [ 0 -4.472e-3 2.4e9 ]
+tran 2p 8n 6n
+meas tran is_hi max i(viop) from=6n to=8n
+meas tran is_lo min i(viop) from=6n to=8n
+let small_pp = is_hi - is_lo
+set small_pp = $&small_pp
+alter @vsp[sin] = [ 0 79.53e-3 2.4e9 ]
+alter @vsn[sin] = [ 0 -79.53e-3 2.4e9 ]
+tran 2p 8n 6n
+meas tran ib_hi max i(viop) from=6n to=8n
+meas tran ib_lo min i(viop) from=6n to=8n
+let big_pp = ib_hi - ib_lo
+let small_pp = $small_pp
+let g_compress_db = 20*log10(big_pp/(small_pp*10^(25/20)))
+if (small_pp gt 0) and (big_pp gt small_pp)
+  echo "g_compress_db = $&g_compress_db"
+else
+  echo "gm: no output swing in the compression runs"
+  quit 1
+end
+
+* match with the hold lifted, so each output rests on its unit
+* The drain swing feeds back through the gate-drain capacitance and sets part of the input's real
+* part, so the match is judged with the array's load and not with the ideal hold.
+alter @vsp[sin] = [ 0 0 2.4e9 ]
+alter @vsn[sin] = [ 0 0 2.4e9 ]
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = 0.5
+alter rhiop = 1e9
+alter rhion = 1e9
+alter rhiqp = 1e9
+alter rhiqn = 1e9
+alter rliop = 1m
+alter rlion = 1m
+alter rliqp = 1m
+alter rliqn = 1m
+ac lin 1 2.4G 2.4G
+let vg = v(rfp)-v(rfn)
+let gain_gate_v_per_v = abs(vg)/0.5
+let zin = v(srcp,srcn)/((v(emfp)-v(srcp))/50)
+let s11_db = 20*log10(abs((zin-100)/(zin+100)))
+let zin_re = real(zin)
+let zin_im = imag(zin)
 echo "gain_gate_v_per_v = $&gain_gate_v_per_v"
+echo "zin_re_ohm = $&zin_re"
+echo "zin_im_ohm = $&zin_im"
 echo "s11_db = $&s11_db"
 
 * match peak
@@ -88,15 +186,5 @@ while k lt length(vgs)
 end
 let fpeak_ghz = fpk/1e9
 echo "fpeak_ghz = $&fpeak_ghz"
-
-* output resistance of IOP at 100 MHz
-alter @vsp[acmag] = 0
-alter @vsn[acmag] = 0
-alter @viop[acmag] = 1
-ac lin 1 100e6 100e6
-let rout_kohm = -1e-3/real(i(viop))
-let rout_cu_ns = rout_kohm*1e3*0.75e-12*1e9
-echo "rout_kohm = $&rout_kohm"
-echo "rout_cu_ns = $&rout_cu_ns"
 .endc
 .end

@@ -9,9 +9,10 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * CK and CKB as the phase generator's drivers give them, complementary with a set duty
+* CKB is low while CK is high, so its own duty is 1 - duty.
 VCK ckgen 0 PULSE(0 {vdd} 0 {edge} {edge} {duty*period-edge} {period})
 RCK ckgen ck 100
-VCKB ckbgen 0 PULSE({vdd} 0 0 {edge} {edge} {(1-duty)*period-edge} {period})
+VCKB ckbgen 0 PULSE({vdd} 0 0 {edge} {edge} {duty*period-edge} {period})
 RCKB ckbgen ckb 100
 
 XMON ck ckb mon_hi mon_lo vdd vss tomquad_monitor
@@ -21,8 +22,8 @@ CLO mon_lo 0 10f
 * estimated wire load
 
 * averages started near their final values
-.ic v(xmon.a1k)={duty*vdd*0.75} v(xmon.a2k)={duty*vdd*0.5} v(xmon.a3k)={duty*vdd*0.495}
-+ v(xmon.a1b)={(1-duty)*vdd*0.75} v(xmon.a2b)={(1-duty)*vdd*0.5} v(xmon.a3b)={(1-duty)*vdd*0.495}
+.ic v(xmon.a1k)={duty*vdd*0.875} v(xmon.a2k)={duty*vdd*0.75} v(xmon.a3k)={duty*vdd*0.7425}
++ v(xmon.a1b)={(1-duty)*vdd*0.875} v(xmon.a2b)={(1-duty)*vdd*0.75} v(xmon.a3b)={(1-duty)*vdd*0.7425}
 
 .options method=gear reltol=1e-4
 .tran 2p 60n 0 10p

@@ -2,111 +2,169 @@
 
 .subckt tomquad_array IOP ION IQP IQN P0 P90 P180 P270
 + SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7
-+ NSEL0_0 NSEL0_1 NSEL0_2 NSEL0_3 NSEL0_4 NSEL0_5 NSEL0_6 NSEL0_7
 + SEL90_0 SEL90_1 SEL90_2 SEL90_3 SEL90_4 SEL90_5 SEL90_6 SEL90_7
-+ NSEL90_0 NSEL90_1 NSEL90_2 NSEL90_3 NSEL90_4 NSEL90_5 NSEL90_6 NSEL90_7
 + SEL180_0 SEL180_1 SEL180_2 SEL180_3 SEL180_4 SEL180_5 SEL180_6 SEL180_7
-+ NSEL180_0 NSEL180_1 NSEL180_2 NSEL180_3 NSEL180_4 NSEL180_5 NSEL180_6 NSEL180_7
 + SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
-+ NSEL270_0 NSEL270_1 NSEL270_2 NSEL270_3 NSEL270_4 NSEL270_5 NSEL270_6 NSEL270_7
-+ EVIA NEVIA EVIB NEVIB RSTIA NRSTIA RSTIB NRSTIB LIFTIA NLIFTIA LIFTIB NLIFTIB
-+ EVQA NEVQA EVQB NEVQB RSTQA NRSTQA RSTQB NRSTQB LIFTQA NLIFTQA LIFTQB NLIFTQB
-+ XIP XIN XQP XQN VCMA VSHIFT VDD VSS
++ BANK0_A BANK0_B BANK90_A BANK90_B BANK180_A BANK180_B BANK270_A BANK270_B
++ EVIA EVIB EVQA EVQB RSTIA RSTIB RSTQA RSTQB
++ XIP XIN XQP XQN RSTQ VBN VDD VSS
+
+* coupling capacitors
+* The lower plate, with the larger substrate parasitic, faces the Gm drain.
+XCCIP AIP IOP cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
+XCCIN AIN ION cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
+XCCQP AQP IQP cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
+XCCQN AQN IQN cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
+
+* lower plates to substrate
+CPLATEIP IOP VSS 20f
+CPLATEIN ION VSS 20f
+CPLATEQP IQP VSS 20f
+CPLATEQN IQN VSS 20f
+
+* array input wires, to four banks each
+CWIREIP AIP VSS 15f
+CWIREIN AIN VSS 15f
+CWIREQP AQP VSS 15f
+CWIREQN AQN VSS 15f
+
+XVREF VBN VREF VDD VSS tomquad_array_vref
+
+* Array inputs and share nodes held at VREF while the chip is in reset, so the coupling capacitors
+* start charged to the drain level and the banks start empty. Otherwise the first resets and windows
+* pump the offset into VREF for tens of nanoseconds.
+XMHOLDIP AIP RSTQ VREF VSS sg13_lv_nmos w=2u l=0.13u    $ 4 pF in about 2 ns, little junction
+XMHOLDIN AIN RSTQ VREF VSS sg13_lv_nmos w=2u l=0.13u    $ 4 pF in about 2 ns, little junction
+XMHOLDQP AQP RSTQ VREF VSS sg13_lv_nmos w=2u l=0.13u    $ 4 pF in about 2 ns, little junction
+XMHOLDQN AQN RSTQ VREF VSS sg13_lv_nmos w=2u l=0.13u    $ 4 pF in about 2 ns, little junction
+XMHOLDXIP XIP RSTQ VREF VSS sg13_lv_nmos w=2u l=0.13u   $ with EV on, two banks in about 2 ns
+XMHOLDXIN XIN RSTQ VREF VSS sg13_lv_nmos w=2u l=0.13u   $ with EV on, two banks in about 2 ns
+XMHOLDXQP XQP RSTQ VREF VSS sg13_lv_nmos w=2u l=0.13u   $ with EV on, two banks in about 2 ns
+XMHOLDXQN XQN RSTQ VREF VSS sg13_lv_nmos w=2u l=0.13u   $ with EV on, two banks in about 2 ns
 
 * I paths: P0 and P180 cross-connected
-XP0P IOP XIP P0 P180
-+ SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7
-+ NSEL0_0 NSEL0_1 NSEL0_2 NSEL0_3 NSEL0_4 NSEL0_5 NSEL0_6 NSEL0_7
-+ EVIA NEVIA EVIB NEVIB RSTIA NRSTIA RSTIB NRSTIB LIFTIA NLIFTIA LIFTIB NLIFTIB
-+ VCMA VSHIFT VDD VSS tomquad_array_side
-XP0N ION XIN P0 P180
-+ SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7
-+ NSEL0_0 NSEL0_1 NSEL0_2 NSEL0_3 NSEL0_4 NSEL0_5 NSEL0_6 NSEL0_7
-+ EVIA NEVIA EVIB NEVIB RSTIA NRSTIA RSTIB NRSTIB LIFTIA NLIFTIA LIFTIB NLIFTIB
-+ VCMA VSHIFT VDD VSS tomquad_array_side
-XP180P IOP XIN P180 P0
-+ SEL180_0 SEL180_1 SEL180_2 SEL180_3 SEL180_4 SEL180_5 SEL180_6 SEL180_7
-+ NSEL180_0 NSEL180_1 NSEL180_2 NSEL180_3 NSEL180_4 NSEL180_5 NSEL180_6 NSEL180_7
-+ EVIA NEVIA EVIB NEVIB RSTIA NRSTIA RSTIB NRSTIB LIFTIA NLIFTIA LIFTIB NLIFTIB
-+ VCMA VSHIFT VDD VSS tomquad_array_side
-XP180N ION XIP P180 P0
-+ SEL180_0 SEL180_1 SEL180_2 SEL180_3 SEL180_4 SEL180_5 SEL180_6 SEL180_7
-+ NSEL180_0 NSEL180_1 NSEL180_2 NSEL180_3 NSEL180_4 NSEL180_5 NSEL180_6 NSEL180_7
-+ EVIA NEVIA EVIB NEVIB RSTIA NRSTIA RSTIB NRSTIB LIFTIA NLIFTIA LIFTIB NLIFTIB
-+ VCMA VSHIFT VDD VSS tomquad_array_side
+XP0P AIP XIP P0 SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7
++ BANK0_A BANK0_B EVIA EVIB RSTIA RSTIB VREF VSS tomquad_array_side
+XP0N AIN XIN P0 SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7
++ BANK0_A BANK0_B EVIA EVIB RSTIA RSTIB VREF VSS tomquad_array_side
+XP180P AIP XIN P180 SEL180_0 SEL180_1 SEL180_2 SEL180_3 SEL180_4 SEL180_5 SEL180_6 SEL180_7
++ BANK180_A BANK180_B EVIA EVIB RSTIA RSTIB VREF VSS tomquad_array_side
+XP180N AIN XIP P180 SEL180_0 SEL180_1 SEL180_2 SEL180_3 SEL180_4 SEL180_5 SEL180_6 SEL180_7
++ BANK180_A BANK180_B EVIA EVIB RSTIA RSTIB VREF VSS tomquad_array_side
 
 * Q paths: P90 and P270 cross-connected
-XP90P IQP XQP P90 P270
-+ SEL90_0 SEL90_1 SEL90_2 SEL90_3 SEL90_4 SEL90_5 SEL90_6 SEL90_7
-+ NSEL90_0 NSEL90_1 NSEL90_2 NSEL90_3 NSEL90_4 NSEL90_5 NSEL90_6 NSEL90_7
-+ EVQA NEVQA EVQB NEVQB RSTQA NRSTQA RSTQB NRSTQB LIFTQA NLIFTQA LIFTQB NLIFTQB
-+ VCMA VSHIFT VDD VSS tomquad_array_side
-XP90N IQN XQN P90 P270
-+ SEL90_0 SEL90_1 SEL90_2 SEL90_3 SEL90_4 SEL90_5 SEL90_6 SEL90_7
-+ NSEL90_0 NSEL90_1 NSEL90_2 NSEL90_3 NSEL90_4 NSEL90_5 NSEL90_6 NSEL90_7
-+ EVQA NEVQA EVQB NEVQB RSTQA NRSTQA RSTQB NRSTQB LIFTQA NLIFTQA LIFTQB NLIFTQB
-+ VCMA VSHIFT VDD VSS tomquad_array_side
-XP270P IQP XQN P270 P90
-+ SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
-+ NSEL270_0 NSEL270_1 NSEL270_2 NSEL270_3 NSEL270_4 NSEL270_5 NSEL270_6 NSEL270_7
-+ EVQA NEVQA EVQB NEVQB RSTQA NRSTQA RSTQB NRSTQB LIFTQA NLIFTQA LIFTQB NLIFTQB
-+ VCMA VSHIFT VDD VSS tomquad_array_side
-XP270N IQN XQP P270 P90
-+ SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
-+ NSEL270_0 NSEL270_1 NSEL270_2 NSEL270_3 NSEL270_4 NSEL270_5 NSEL270_6 NSEL270_7
-+ EVQA NEVQA EVQB NEVQB RSTQA NRSTQA RSTQB NRSTQB LIFTQA NLIFTQA LIFTQB NLIFTQB
-+ VCMA VSHIFT VDD VSS tomquad_array_side
+XP90P AQP XQP P90 SEL90_0 SEL90_1 SEL90_2 SEL90_3 SEL90_4 SEL90_5 SEL90_6 SEL90_7
++ BANK90_A BANK90_B EVQA EVQB RSTQA RSTQB VREF VSS tomquad_array_side
+XP90N AQN XQN P90 SEL90_0 SEL90_1 SEL90_2 SEL90_3 SEL90_4 SEL90_5 SEL90_6 SEL90_7
++ BANK90_A BANK90_B EVQA EVQB RSTQA RSTQB VREF VSS tomquad_array_side
+XP270P AQP XQN P270 SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
++ BANK270_A BANK270_B EVQA EVQB RSTQA RSTQB VREF VSS tomquad_array_side
+XP270N AQN XQP P270 SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
++ BANK270_A BANK270_B EVQA EVQB RSTQA RSTQB VREF VSS tomquad_array_side
 
-* estimated wire loads of the output nodes, across the array
+* control line wires: a select line reaches two units, the other lines four banks
+CWSEL0_0 SEL0_0 VSS 15f
+CWSEL0_1 SEL0_1 VSS 15f
+CWSEL0_2 SEL0_2 VSS 15f
+CWSEL0_3 SEL0_3 VSS 15f
+CWSEL0_4 SEL0_4 VSS 15f
+CWSEL0_5 SEL0_5 VSS 15f
+CWSEL0_6 SEL0_6 VSS 15f
+CWSEL0_7 SEL0_7 VSS 15f
+CWSEL90_0 SEL90_0 VSS 15f
+CWSEL90_1 SEL90_1 VSS 15f
+CWSEL90_2 SEL90_2 VSS 15f
+CWSEL90_3 SEL90_3 VSS 15f
+CWSEL90_4 SEL90_4 VSS 15f
+CWSEL90_5 SEL90_5 VSS 15f
+CWSEL90_6 SEL90_6 VSS 15f
+CWSEL90_7 SEL90_7 VSS 15f
+CWSEL180_0 SEL180_0 VSS 15f
+CWSEL180_1 SEL180_1 VSS 15f
+CWSEL180_2 SEL180_2 VSS 15f
+CWSEL180_3 SEL180_3 VSS 15f
+CWSEL180_4 SEL180_4 VSS 15f
+CWSEL180_5 SEL180_5 VSS 15f
+CWSEL180_6 SEL180_6 VSS 15f
+CWSEL180_7 SEL180_7 VSS 15f
+CWSEL270_0 SEL270_0 VSS 15f
+CWSEL270_1 SEL270_1 VSS 15f
+CWSEL270_2 SEL270_2 VSS 15f
+CWSEL270_3 SEL270_3 VSS 15f
+CWSEL270_4 SEL270_4 VSS 15f
+CWSEL270_5 SEL270_5 VSS 15f
+CWSEL270_6 SEL270_6 VSS 15f
+CWSEL270_7 SEL270_7 VSS 15f
+CWBANK0_A BANK0_A VSS 30f
+CWBANK0_B BANK0_B VSS 30f
+CWBANK90_A BANK90_A VSS 30f
+CWBANK90_B BANK90_B VSS 30f
+CWBANK180_A BANK180_A VSS 30f
+CWBANK180_B BANK180_B VSS 30f
+CWBANK270_A BANK270_A VSS 30f
+CWBANK270_B BANK270_B VSS 30f
+CWEVIA EVIA VSS 30f
+CWEVIB EVIB VSS 30f
+CWEVQA EVQA VSS 30f
+CWEVQB EVQB VSS 30f
+CWRSTIA RSTIA VSS 30f
+CWRSTIB RSTIB VSS 30f
+CWRSTQA RSTQA VSS 30f
+CWRSTQB RSTQB VSS 30f
+
+* share nodes, wire across the array to the buffer
 CXIP XIP VSS 100f
 CXIN XIN VSS 100f
 CXQP XQP VSS 100f
 CXQN XQN VSS 100f
 .ends tomquad_array
 
-* One side of one path: window switch and two banks
-.subckt tomquad_array_side IN SHARE PHASE NPHASE
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 NSEL0 NSEL1 NSEL2 NSEL3 NSEL4 NSEL5 NSEL6 NSEL7
-+ EVA NEVA EVB NEVB RSTA NRSTA RSTB NRSTB LIFTA NLIFTA LIFTB NLIFTB VCMA VSHIFT VDD VSS
-* window switch, wide because the signal current crosses it and the Gm drain must stay in its window
-XMWN IN PHASE PATH VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XMWP IN NPHASE PATH VDD sg13_lv_pmos w=32u l=0.13u ng=8
-* estimated wire load of the path node
-CPATH PATH VSS 30f
-XBANKA PATH SHARE SEL0 NSEL0 SEL1 NSEL1 SEL2 NSEL2 SEL3 NSEL3 EVA NEVA RSTA NRSTA LIFTA NLIFTA
-+ VCMA VSHIFT VDD VSS tomquad_array_bank
-XBANKB PATH SHARE SEL4 NSEL4 SEL5 NSEL5 SEL6 NSEL6 SEL7 NSEL7 EVB NEVB RSTB NRSTB LIFTB NLIFTB
-+ VCMA VSHIFT VDD VSS tomquad_array_bank
+* One side of one path. Each bank's BANK line is the other bank's PARK line.
+.subckt tomquad_array_side IN SHARE PHASE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++ BANKA BANKB EVA EVB RSTA RSTB VREF VSS
+XBANKA IN SHARE PHASE SEL0 SEL1 SEL2 SEL3 BANKA BANKB EVA RSTA VREF VSS tomquad_array_bank
+XBANKB IN SHARE PHASE SEL4 SEL5 SEL6 SEL7 BANKB BANKA EVB RSTB VREF VSS tomquad_array_bank
 .ends tomquad_array_side
 
-* Four units on a common bottom plate
-.subckt tomquad_array_bank PATH SHARE SEL0 NSEL0 SEL1 NSEL1 SEL2 NSEL2 SEL3 NSEL3
-+ EV NEV RST NRST LIFT NLIFT VCMA VSHIFT VDD VSS
-XU0 PATH SHARE SEL0 NSEL0 EV NEV RST NRST BOTTOM VCMA VDD VSS tomquad_array_unit
-XU1 PATH SHARE SEL1 NSEL1 EV NEV RST NRST BOTTOM VCMA VDD VSS tomquad_array_unit
-XU2 PATH SHARE SEL2 NSEL2 EV NEV RST NRST BOTTOM VCMA VDD VSS tomquad_array_unit
-XU3 PATH SHARE SEL3 NSEL3 EV NEV RST NRST BOTTOM VCMA VDD VSS tomquad_array_unit
-* bottom plates at VSS while the bank fills, about 30 ohm against the 3 pF bank
-XMLOW BOTTOM NLIFT VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-* bottom plates at VSHIFT for readout, 0.35 V so NMOS alone is strong enough
-XMHIGH BOTTOM LIFT VSHIFT VSS sg13_lv_nmos w=20u l=0.13u ng=4
-* estimated bottom-plate load, plate to substrate and wire
-CBOTTOM BOTTOM VSS 150f
+* Four units with shared lower plates (TOP) and switched upper plates
+.subckt tomquad_array_bank IN SHARE PHASE SEL0 SEL1 SEL2 SEL3 BANK PARK EV RST VREF VSS
+XMBANK IN BANK TOP VSS sg13_lv_nmos w=30u l=0.13u ng=6    $ at VREF, 24 to 59 ohm over the swing at ss_cold
+XMEV TOP EV SHARE VSS sg13_lv_nmos w=20u l=0.13u ng=4     $ at VREF, sharing settles in well under a state
+XMRST TOP RST VREF VSS sg13_lv_nmos w=40u l=0.13u ng=8    $ about 25 ohm against 3 pF, residue under 1 %
+XMPHASE BP PHASE VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ at VSS, times the window
+
+XU0 TOP BP SEL0 PARK VSS tomquad_array_unit
+XU1 TOP BP SEL1 PARK VSS tomquad_array_unit
+XU2 TOP BP SEL2 PARK VSS tomquad_array_unit
+XU3 TOP BP SEL3 PARK VSS tomquad_array_unit
+
+* estimated loads: four lower plates and wire on TOP, wire on BP
+CTOP TOP VSS 40f
+CBP BP VSS 10f
 .ends tomquad_array_bank
 
-* Unit capacitor with its select, evaluate and reset switches
-.subckt tomquad_array_unit PATH SHARE SEL NSEL EV NEV RST NRST BOTTOM VCMA VDD VSS
-* 0.75 pF, sets kT/C and the gain with the Gm
-XC TOP BOTTOM cap_cmim w=22.36u l=22.36u
-* select, small because eight of its junctions load the path node
-XMSN PATH SEL TOP VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMSP PATH NSEL TOP VDD sg13_lv_pmos w=16u l=0.13u ng=4
-* evaluate, top plates near 0.95 V so the PMOS carries most
-XMEN TOP EV SHARE VSS sg13_lv_nmos w=4u l=0.13u
-XMEP TOP NEV SHARE VDD sg13_lv_pmos w=16u l=0.13u ng=2
-* reset to VCMA within 1.25 ns with bottom plate at VSS
-XMRN TOP RST VCMA VSS sg13_lv_nmos w=12u l=0.13u ng=2
-XMRP TOP NRST VCMA VDD sg13_lv_pmos w=24u l=0.13u ng=4
-* estimated wire load of the top plate
-CTOP TOP VSS 10f
+* Unit capacitor with its select and park switches
+.subckt tomquad_array_unit TOP BP SEL PARK VSS
+XC PLATE TOP cap_cmim w=22.36u l=22.36u                  $ 0.75 pF, sets kT/C and the gain with the Gm
+XMSEL PLATE SEL BP VSS sg13_lv_nmos w=20u l=0.13u ng=4   $ at VSS, in series with the window
+XMPARK PLATE PARK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ only holds the plate, small for the plate parasitic
+CPLATE PLATE VSS 3f                                      $ upper plate and wire, estimated
 .ends tomquad_array_unit
+
+* VREF, 0.1 V
+* An NMOS follower sources the reset current and an rppd sinks it, 300 uA each way. The follower's
+* gate sits one VGS above a replica's drop across an rppd, so the level tracks the threshold.
+.subckt tomquad_array_vref VBN VREF VDD VSS
+XMN PBIAS VBN VSS VSS sg13_lv_nmos w=2.5u l=0.5u           $ one VBN unit, 12.5 uA
+XMPD PBIAS PBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u          $ pmos unit
+XMPR GATE PBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u           $ 12.5 uA into the replica
+XMR GATE GATE DROP VSS sg13_lv_nmos w=2u l=0.5u            $ replica, the follower over 24
+XRR DROP VSS VSS rppd w=0.5u l=10u                          $ 6 kohm, 75 mV, the follower sits 25 mV higher by DIBL
+XCG GATE VSS cap_cmim w=25.8u l=25.8u                       $ 1 pF, holds the follower gate
+XMF VDD GATE VREF VSS sg13_lv_nmos w=48u l=0.5u ng=12      $ follower, 300 uA
+XRS VREF VSS VSS rppd w=6u l=7.5u                           $ 330 ohm, 20 pF settles in about 3 ns
+XCA VREF VSS cap_cmim w=57.7u l=57.7u                       $ 5 pF
+XCB VREF VSS cap_cmim w=57.7u l=57.7u                       $ 5 pF
+XCC VREF VSS cap_cmim w=57.7u l=57.7u                       $ 5 pF
+XCD VREF VSS cap_cmim w=57.7u l=57.7u                       $ 5 pF, a reset joins 12 pF of banks
+.ends tomquad_array_vref

@@ -1,15 +1,18 @@
-* tomquad_buffer: four NMOS source followers into the next stage's sampling capacitors
+* tomquad_buffer: four PMOS source followers into the next stage's sampling capacitors
 
 .subckt tomquad_buffer XIP XIN XQP XQN OIP OIN OQP OQN VBN VDD VSS
-XFI XIP OIP VBN VDD VSS tomquad_buffer_follower
-XFIN XIN OIN VBN VDD VSS tomquad_buffer_follower
-XFQ XQP OQP VBN VDD VSS tomquad_buffer_follower
-XFQN XQN OQN VBN VDD VSS tomquad_buffer_follower
+XMREFN PBIAS VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=4    $ four VBN units, 50 uA
+XMREFP PBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4  $ four pmos units
+
+XFIP XIP OIP PBIAS VDD VSS tomquad_buffer_follower
+XFIN XIN OIN PBIAS VDD VSS tomquad_buffer_follower
+XFQP XQP OQP PBIAS VDD VSS tomquad_buffer_follower
+XFQN XQN OQN PBIAS VDD VSS tomquad_buffer_follower
 .ends tomquad_buffer
 
-.subckt tomquad_buffer_follower IN OUT VBN VDD VSS
-* follower, wide for a small VGS so the sink keeps 0.1 V at ss_hot, 2 pF settles in 1.5 ns
-XM1 VDD IN OUT VSS sg13_lv_nmos w=48u l=0.13u ng=8
-* sink, 40 VBN units of 12.5 uA, long for output resistance
-XM2 OUT VBN VSS VSS sg13_lv_nmos w=100u l=0.5u ng=20
+* The follower's bulk is its own source, in its own n-well, so the output sits one VSG above the
+* share node (about 0.65 V) and the source keeps over 0.2 V at 1.08 V.
+.subckt tomquad_buffer_follower IN OUT PBIAS VDD VSS
+XM1 VSS IN OUT OUT sg13_lv_pmos w=64u l=0.13u ng=16        $ wide for a small VSG, 2 pF settles in about 1 ns
+XM2 OUT PBIAS VDD VDD sg13_lv_pmos w=200u l=0.5u ng=40     $ 40 pmos units, 0.5 mA, long for output resistance
 .ends tomquad_buffer_follower

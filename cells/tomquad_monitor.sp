@@ -2,33 +2,36 @@
 
 .subckt tomquad_monitor CK CKB MON_HI MON_LO VDD VSS
 
-* CK average, two poles near 25 MHz, then a divider to about VDD/4 for the pmos input pairs
-* first pole, 30 kohm, wide for matching between the CK and CKB sides
-XR1K CK a1k VSS rppd w=2u l=231u
-* 0.2 pF, with the pole above leaves about 0.2 mV of ripple
-XC1K a1k VSS cap_cmim w=11.55u l=11.55u
+* CK average, two poles near 25 MHz, then a divider to about 3/8 VDD for the pmos input pairs
+* The divider keeps 0.75 of the average, so the comparators' offset counts 1.3 times at the average
+* instead of twice. Its resistors are scaled so that the tap sees the same 30 kohm as before and the
+* averages settle as fast.
+* first pole, 20 kohm, wide for matching between the CK and CKB sides
+XR1K CK a1k VSS rppd w=2u l=154u
+* 0.3 pF, with the pole above leaves about 0.2 mV of ripple
+XC1K a1k VSS cap_cmim w=14.1u l=14.1u
 * second pole, same as the first
-XR2K a1k a2k VSS rppd w=2u l=231u
+XR2K a1k a2k VSS rppd w=2u l=154u
 * same as the first capacitor
-XC2K a2k VSS cap_cmim w=11.55u l=11.55u
-* top of the divider, about 1 % of its 60 kohm with the contact resistance, sets the dead zone
-XRTK a2k a3k VSS rppd w=2u l=4.15u
-* rest of the divider, brings the common mode down to about 0.3 V
-XRBK a3k VSS VSS rppd w=2u l=457u
+XC2K a2k VSS cap_cmim w=14.1u l=14.1u
+* top of the divider, about 1 % of its 120 kohm with the contact resistance, sets the dead zone
+XRTK a2k a3k VSS rppd w=2u l=7.65u
+* rest of the divider, common mode at about 0.45 V
+XRBK a3k VSS VSS rppd w=2u l=914u
 
 * CKB average, the same network
 * first pole
-XR1B CKB a1b VSS rppd w=2u l=231u
+XR1B CKB a1b VSS rppd w=2u l=154u
 * first capacitor
-XC1B a1b VSS cap_cmim w=11.55u l=11.55u
+XC1B a1b VSS cap_cmim w=14.1u l=14.1u
 * second pole
-XR2B a1b a2b VSS rppd w=2u l=231u
+XR2B a1b a2b VSS rppd w=2u l=154u
 * second capacitor
-XC2B a2b VSS cap_cmim w=11.55u l=11.55u
+XC2B a2b VSS cap_cmim w=14.1u l=14.1u
 * top of the divider
-XRTB a2b a3b VSS rppd w=2u l=4.15u
+XRTB a2b a3b VSS rppd w=2u l=7.65u
 * rest of the divider
-XRBB a3b VSS VSS rppd w=2u l=457u
+XRBB a3b VSS VSS rppd w=2u l=914u
 
 * bias, about 40 uA from a resistor, no reference is needed because only the offset matters
 * mirror reference, long for matching with the tails
@@ -51,10 +54,10 @@ XM5 tail PB VDD VDD sg13_lv_pmos w=4u l=1u
 XM1 d1 INP tail VDD sg13_lv_pmos w=40u l=4u ng=8
 * other half of the pair
 XM2 d2 INN tail VDD sg13_lv_pmos w=40u l=4u ng=8
-* mirror load, 128 um2 and a low gm/I so that its mismatch adds little to the pair's
-XM3 d1 d1 VSS VSS sg13_lv_nmos w=8u l=16u
+* mirror load, 512 um2 and a low gm/I, since its mismatch was as large as the pair's at 128 um2
+XM3 d1 d1 VSS VSS sg13_lv_nmos w=16u l=32u
 * mirror output
-XM4 d2 d1 VSS VSS sg13_lv_nmos w=8u l=16u
+XM4 d2 d1 VSS VSS sg13_lv_nmos w=16u l=32u
 * gain stage, twice the load so that it takes the full mirror current at balance
 XM6 o2 d2 VSS VSS sg13_lv_nmos w=16u l=16u ng=2
 * current source of the gain stage, one mirror unit

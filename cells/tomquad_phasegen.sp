@@ -70,33 +70,42 @@ XMS3 srb sra VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 * twice the nmos
 XMS4 srb sra VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
 
-* CK and CKB splitter
-* Two inverters give CK and a pass gate plus one inverter gives CKB, and the pass gate stands in
-* for the missing inverter delay.
-* first CK inverter, same drive as the pass gate
-XMA1 cka srb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* pmos widened until the CK falling edge meets the CKB rising edge
-XMA2 cka srb VDD VDD sg13_lv_pmos w=3.8u l=0.13u ng=2
+* CK and CKB splitter and drivers
+* CKB takes three inverters and CK a pass gate plus two, and the pass gate stands in for the
+* missing inverter delay. Both sides taper by about four into the divider, the reset flops, the
+* monitor's averages and the wire (about 125 fF a net with 40 fF of wire).
+* first CKB inverter, same drive as the pass gate
+XMB1 ckb1 srb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* pmos set for equal CK and CKB crossings
+XMB2 ckb1 srb VDD VDD sg13_lv_pmos w=3.8u l=0.13u ng=2
 * pass gate, always on, sized for the delay of the inverter beside it
-XMB1 srb VDD ckb1 VSS sg13_lv_nmos w=1.5u l=0.13u
+XMA1 srb VDD cka VSS sg13_lv_nmos w=1.75u l=0.13u
 * pmos half of the pass gate
-XMB2 srb VSS ckb1 VDD sg13_lv_pmos w=3u l=0.13u
-* CK driver, about 60 fF of latch and filter load
-XMA3 CK cka VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMA2 srb VSS cka VDD sg13_lv_pmos w=2.5u l=0.13u
+* CK predriver
+XMA3 ckc cka VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * twice the nmos
-XMA4 CK cka VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-* CKB driver, the same as the CK driver
-XMB3 CKB ckb1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMA4 ckc cka VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+* CKB predriver, the same
+XMB3 ckb2 ckb1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * twice the nmos
-XMB4 CKB ckb1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-* cross-coupled pair, a third of the driver, pulls the CK and CKB crossings together
-XMX1 CKB CK VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMB4 ckb2 ckb1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+* CK driver, four times the predriver
+XMA5 CK ckc VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * twice the nmos
-XMX2 CKB CK VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMA6 CK ckc VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
+* CKB driver, the same
+XMB5 CKB ckb2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* twice the nmos
+XMB6 CKB ckb2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
+* cross-coupled pair, a quarter of the driver, pulls the CK and CKB crossings together
+XMX1 CKB CK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+* twice the nmos
+XMX2 CKB CK VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * mirror of the other half
-XMX3 CK CKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMX3 CK CKB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * twice the nmos
-XMX4 CK CKB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMX4 CK CKB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 
 * reset retiming, set while RSTB is low
 * The second flop takes the CK falling edge, so RSTQ falls while the master is opaque and the
@@ -186,24 +195,27 @@ XM3 Y A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XM4 Y B VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 .ends tomquad_phasegen_nand
 
-* Phase driver into about 0.2 pF of switch gates and wire, four inverters with a taper of three
+* Phase driver, four inverters
+* The edges are limited by the slope into the last stage more than by its size, so the taper ends
+* at about two.
 .subckt tomquad_phasegen_driver A Y VDD VSS
 * first stage, light load on the latch node
 XM1 b A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 * twice the nmos
 XM2 b A VDD VDD sg13_lv_pmos w=3u l=0.13u
 * second stage
-XM3 c b VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
+XM3 c b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 * twice the nmos
-XM4 c b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
+XM4 c b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
 * third stage
-XM5 d c VSS VSS sg13_lv_nmos w=14u l=0.13u ng=6
+XM5 d c VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 * twice the nmos
-XM6 d c VDD VDD sg13_lv_pmos w=28u l=0.13u ng=12
-* output stage, under 40 ps edges into 0.2 pF at typical, kept this small for power
-XM7 Y d VSS VSS sg13_lv_nmos w=42u l=0.13u ng=20
-* twice the nmos
-XM8 Y d VDD VDD sg13_lv_pmos w=84u l=0.13u ng=40
+XM6 d c VDD VDD sg13_lv_pmos w=48u l=0.13u ng=24
+* output stage, 38 to 39 ps at ss_cold and 20 to 22 ps at ff_cold into four PHASE switches, four flop
+* clocks and 50 fF
+XM7 Y d VSS VSS sg13_lv_nmos w=50u l=0.13u ng=25
+* 2.7 times the nmos, so that rising and falling edges match
+XM8 Y d VDD VDD sg13_lv_pmos w=135u l=0.13u ng=50
 .ends tomquad_phasegen_driver
 
 * Flop on the CK rising edge with an asynchronous set, Q = 1 while SET is high and SETB low

@@ -4,7 +4,10 @@ Design review
 The plan was checked by working concrete cases through it before any circuit existed. Each row below is
 one case that held, with what was changed and the run that now covers it. DR1 to DR9 came from the first
 reading of the plan. SR1 to SR4 came from a second reading of the plan against the specification, and
-their fixes went into the first transistor cut.
+their fixes went into the first transistor cut. C1, M1 to M5, N1 and R1 to R7 came from the reading of the
+first transistor cut. The second cut of the array (doc/array.md) was read twice before it was built, each
+time by one reader who had only the specification and the plan: A1 to A7 are the findings on its first
+version and B1 to B6 on the version that was built.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +102,169 @@ their fixes went into the first transistor cut.
        outputs have had 1.60 to 1.75 ns to settle and hold 0.90 to 1.26 ns after the edge, and Q 1.29 to
        1.43 ns and 1.21 to 1.58 ns. Every chain bench samples the outputs on STRB.
      - qpsk bench prints the four strobe margins, every chain bench samples on STRB
+   * - C1
+     - CI did not fit a slow machine. benches/chain.sp (40 ns at tt) took 13.6 minutes alone there, no qpsk
+       or tones run finished within signoff's 30 minutes with eight at once, and the 3,400 ns of chain
+       simulation would need about 150 minutes on eight cores against CI's 120.
+     - serious
+     - reltol = 1e-3, fewer devices in the array and sequencer, a start that settles in a few frames, one
+       chain run for both codes of the trim bench, the P90/P270 fault aimed at a 40 ns bench (iq_sense),
+       and a ``minutes`` for every chain bench. The seconds per chain-ns and the wall minutes of each
+       configuration are in the README.
+     - the times of the last ``.ci/run``, in the README
+   * - M1
+     - A kept sample's span could reach 1.655 ns into the next segment, and the order of the 2.6 GHz
+       figures over the corners followed how far it did.
+     - serious
+     - Each sample's span is read from the phases and readout pulses of its own run, and a segment takes
+       only a sample whose whole span lies 0.5 ns inside it. Segment edges fall mid-way through a frame
+       that is not kept, and QPSK symbols are two frames long.
+     - ``measure::sample_spans`` and ``measure::assign`` tests, ``span_margin_ns`` printed by every chain
+       bench
+   * - M2
+     - The trim search and the chain expanded their instances in another order, so each sample's code was
+       found on another phase generator and monitor than the one measured.
+     - serious
+     - The phase generator and monitor are the first instances of the chip, and the chip the first of the
+       fixture, in both decks. The trim bench prints a drawn parameter of a monitor input device and a
+       divider device from both and fails on a difference.
+     - trim bench over mismatch, tests/trim.test
+   * - M3
+     - The search started CKB's averages at 1 minus CK's duty, so a CKB error was not seen.
+     - serious
+     - Each side starts from its own measured duty.
+     - tests/trim.test
+   * - M4
+     - A CMFB loop of the wrong sign read about 270 degrees of margin and passed.
+     - serious
+     - The bench shows negative feedback at DC and takes the worst of all unity crossings.
+     - tests/loop_margin.test, cmfb bench at every corner
+   * - M5
+     - A MON level between 0.2 and 0.8 VDD was taken as a decision.
+     - serious
+     - An undecided level fails the run.
+     - tests/trim.test
+   * - N1
+     - The noise estimate referred kT/C and the followers through a formula gain of +4.3 dB while the chain
+       measured -7.4 dB, and an ideal source held the Gm outputs.
+     - serious
+     - Every gain in the estimate comes from a simulation in the same bench at the same corner, and no
+       ideal source holds a node between blocks.
+     - noise bench
+   * - R1
+     - The window and select transmission gates at mid-rail measured 0.8 kohm at tt and 13.4 kohm at
+       ss_cold against 100 ohm, and most of the Gm current stayed on the drain and path node.
+     - serious
+     - Coupling capacitors put the array at VREF = 0.1 V behind the Gm drains, units are selected and
+       timed on their bottom plates, and every switch is an NMOS with at least 0.86 V of VGS at ss_cold
+       (doc/array.md, read twice before it was built: A1 to A7, B1 to B6).
+     - array bench (series resistance, C_p), conversion gain printed by qpsk at every corner
+   * - R2
+     - 1 + F_term + F_gm alone came to about 18.2 dB, with the source seeing 580 ohm at the chip.
+     - serious
+     - The on-chip termination is raised and the L-match retuned, so the inductor's loss carries most of
+       the termination and G times the source-side resistance rises.
+     - noise bench
+   * - R3
+     - The unit reset left 72 % of the old sample at ss_cold.
+     - serious
+     - Reset through a 40 um NMOS at VREF with the bottom plates parked at VSS.
+     - residue printed by the array bench at every corner
+   * - R4
+     - At 80 fF a net the first P0 edge moved a CK period at ss_cold, and at 100 fF the divider miscounted.
+     - serious
+     - Tapered CK and CKB drivers, checked at ss_cold with twice the wire estimate.
+     - phasegen bench at ss_cold with doubled loads
+   * - R5
+     - The conversion gain spanned 10 dB over the corners.
+     - serious
+     - Follows from R1 and R3. The qpsk bench prints the conversion gain and the I/Q gain imbalance.
+     - qpsk at every corner, README
+   * - R6
+     - VSHIFT drooped 100 mV at each lift, and VCMA and VSHIFT needed about 25 ns to settle, which every
+       chain run paid as its lead.
+     - serious
+     - The lift is gone (B6), and VCMA and VREF are driven stiffly so that a chain run starts within a
+       few frames.
+     - bias bench, the chain benches' lengths
+   * - R7
+     - With a -15 dBm carrier at ss_hot the two banks differed by about 10 %, a 100 MHz tone as large as a
+       -40 dBm wanted signal's whole output.
+     - serious
+     - The banks are now reset at VREF through a strong NMOS and handed over break-before-make.
+     - ``compress.bank_difference_mv``
+   * - A1
+     - The first version of the array plan kept the array at the Gm drain level (0.39 V at 1.08 V) with
+       NMOS switches: 131 ohm for 40 um at rest and 630 ohm at +0.1 V at ss_cold, 5.9 dB of gain lost at
+       the positive peak.
+     - serious
+     - Coupling capacitors and the array at its own low level VREF (the reader proposed a bootstrapped
+       bank gate).
+     - array bench series resistance at VREF plus and minus 0.15 V
+   * - A2
+     - C_p was about 0.6 pF, not 0.26 pF, with k_p 0.37.
+     - serious
+     - A BP and PHASE switch per bank, narrower switches at the lower level, C_p budgeted (B1).
+     - array bench C_p
+   * - A3
+     - The reset left 6.6 % at ss_cold.
+     - moderate
+     - A 40 um RST at VREF (B5).
+     - array bench residue
+   * - A4
+     - EV, LIFT and RST decoded from the leading counter acted while the P180 bank still integrated, and
+       the order in which a pair's counters left reset was random.
+     - serious
+     - EV and RST come from the lagging counter (P180, P270) and start after the pair's BANK switches
+       open. The reset release is retimed so that the leading counter steps first.
+     - qpsk and array benches
+   * - A5
+     - A bank leaving the drain takes a point sample of it, about -26 dB of 2.6 GHz leak.
+     - minor
+     - Budgeted with B4.
+     - reject_2g6 at every corner and over mismatch
+   * - A6
+     - A PMOS EV near VCMA left SHARE undriven at reset.
+     - minor
+     - EV is now an NMOS at VREF.
+     - qpsk operating points
+   * - A7
+     - The load and count tables of the plan were wrong.
+     - minor
+     - Corrected in doc/array.md.
+     - none
+   * - B1
+     - The 0.3 pF C_p target could not be met: about 0.5 pF on the array input, k_p 0.43, with the drain
+       still counting through C_c.
+     - serious
+     - The budget is C_p = 0.5 pF, and the array bench measures it with the real Gm on the drain.
+     - array bench C_p
+   * - B2
+     - No break-before-make at the bank handover or between EV and the pair's BANK opening.
+     - serious
+     - Non-overlapping BANK lines, each bank's PARK line the other bank's, EV and RST at least 100 ps after
+       the pair's BANK opens.
+     - gaps checked by the array and qpsk benches
+   * - B3
+     - The series path was 205 ohm at 0.2 V and 286 ohm at 0.32 V at ss_cold, and its RC split at 2.4 GHz
+       was not budgeted.
+     - serious
+     - VREF = 0.1 V, a wider BANK switch, 20 um SEL and PHASE, and the RC split in the gain budget.
+     - array bench series resistance
+   * - B4
+     - Three 2.6 GHz leak terms at the bank handover add in phase to about -20 dB before mismatch.
+     - serious
+     - Parasitics kept small. The reader's window-gated bank switch was not taken, because it would put a
+       signal-level switch back into the window timing.
+     - reject_2g6 and reject_2g6_mismatch
+   * - B5
+     - The reset left about 4 %.
+     - minor
+     - RST 40 um and PARK 8 um.
+     - array bench residue
+   * - B6
+     - A transmission-gate EV at 0.53 to 0.77 V was 1.7 to 10.5 kohm, so sharing did not complete.
+     - minor
+     - No lift: sharing and readout stay at VREF with an NMOS EV, and the buffer's followers are PMOS.
+       This fix was not read again before it was built.
+     - array bench, qpsk operating points

@@ -30,7 +30,13 @@ test qpsk-known {a rotated, offset burst with a gain of 4} -body {
     set figures [run qpsk {default {4.0 4.0}} 100 0 {0.003 -0.012} 0]
     list [dict get $figures sign_errors] [dict get $figures symbols] [dict get $figures offset_mv] \
         [dict get $figures rotation_deg] [dict get $figures gain_db] [dict size $figures]
-} -result {0 16 12.0000 100.00 12.041 5}
+} -result {0 16 12.0000 100.00 12.041 9}
+
+test qpsk-imbalance {I and Q gains of 4 and 2 read 6.02 dB of imbalance, and -6.02 dB swapped} -body {
+    set one [run qpsk {default {4.0 2.0}} 30 0 {0 0} 0]
+    set two [run qpsk {default {2.0 4.0}} 30 0 {0 0} 0]
+    list [dict get $one iq_imbalance_db] [dict get $two iq_imbalance_db] [dict get $one gain_i_db] [dict get $one gain_q_db]
+} -result {6.021 -6.021 12.041 6.021}
 
 test qpsk-offset-order {offset_mv takes the larger of I and Q in both orders} -body {
     list [dict get [run qpsk {default {1.0 1.0}} 0 0 {-0.007 0.002} 0] offset_mv] \
@@ -79,6 +85,18 @@ test tones-missing-wave {no wave file fails} -body {
     lindex [synth::post [file join $post tones.tcl] ""] 0
 } -result 1
 
+# Quadrature sense
+
+test sense-known {a quarter turn, minus a quarter turn with Q mirrored, and 67.06 with gains 2 and 3 and 5 degrees of error} -body {
+    list [dict get [run sense {default {2.0 2.0}} 40 0 {0.01 0} 0] rotation_step_deg] \
+        [dict get [run sense {default {2.0 2.0}} 40 0 {0.01 0} 1] rotation_step_deg] \
+        [dict get [run sense {default {2.0 3.0}} 40 5 {0.01 0} 0] rotation_step_deg]
+} -result {90.00 -90.00 67.06}
+
+test sense-missing-wave {no wave file fails} -body {
+    lindex [synth::post [file join $post sense.tcl] ""] 0
+} -result 1
+
 # Compression
 
 test compress-known {gains of 3 and 2.4 differ by 20 log10(0.8)} -body {
@@ -91,6 +109,18 @@ test compress-known {gains of 3 and 2.4 differ by 20 log10(0.8)} -body {
     set figures [synth::figures $output]
     list $status [dict get $figures gain_small_db] [dict get $figures gain_large_db] [dict get $figures gain_delta_db]
 } -result {0 9.542 7.604 -1.938}
+
+test compress-banks {a bank offset of 4 mV reads 4 mV whichever bank is higher} -body {
+    set segments [measure::read_schedule [file join $stim compress.sched]]
+    set result {}
+    foreach alternate {0.004 -0.004} {
+        set wave [synth::chain banks.txt $segments [list synth::response {default {2.0 2.0}} 20 0 {0 0} 0] \
+            {} {7.0 -7.0} $alternate]
+        lassign [synth::post [file join $post compress.tcl] $wave] status output
+        lappend result $status [dict get [synth::figures $output] bank_difference_mv]
+    }
+    set result
+} -result {0 4.000 0 4.000}
 
 test compress-missing-column {a wave without qout fails} -body {
     set wave [synth::write no_qout.txt "time strb iout\n0 0 0\n1e-9 1 0\n"]

@@ -7,20 +7,26 @@ namespace eval measure {
     # Frame timing
     variable frame 5e-9
 
-    # A sample at strobe time ts stands for the RF input over [ts - early, ts - late]
-    variable early 7.21e-9
-    variable late 1.90e-9
+    # Windows that one path sums into one output sample
+    variable units 4
 
-    # A sample counts only when the centre of that span is this far inside its segment
-    variable margin 1.0e-9
+    # A kept sample's input span must lie this far inside its segment
+    variable margin 0.5e-9
 
     # Comparisons of times allow this much rounding
     variable epsilon 1e-15
+
+    # Columns of a chain bench's wave file
+    variable columns {time strb iout qout p0 p90 p180 p270 evi evq}
 }
 
 # Wave file
 
-proc measure::read_wave {path} {
+proc measure::read_wave {path {names {}}} {
+    variable columns
+    if {![llength $names]} {
+        set names $columns
+    }
     set lines [ReadLines $path "wave file"]
 
     set header {}
@@ -36,16 +42,16 @@ proc measure::read_wave {path} {
         error "wave file $path is empty"
     }
 
-    set columns [dict create]
-    foreach name {time strb iout qout} {
+    set found [dict create]
+    set wave [dict create]
+    foreach name $names {
         set index [lsearch -exact $header $name]
         if {$index < 0} {
             error "wave file $path has no column $name (header: $header)"
         }
-        dict set columns $name $index
+        dict set found $name $index
+        dict set wave $name {}
     }
-
-    set wave [dict create time {} strb {} iout {} qout {}]
     set width [llength $header]
     set previous -Inf
     foreach line [lrange $lines $lineNumber end] {
@@ -57,14 +63,14 @@ proc measure::read_wave {path} {
         if {[llength $fields] != $width} {
             error "wave file $path line $lineNumber has [llength $fields] fields, expected $width"
         }
-        dict for {name index} $columns {
+        dict for {name index} $found {
             set value [lindex $fields $index]
             if {![IsFinite $value]} {
                 error "wave file $path line $lineNumber: $name is not a number ($value)"
             }
             dict lappend wave $name [expr {double($value)}]
         }
-        set time [lindex $fields [dict get $columns time]]
+        set time [lindex $fields [dict get $found time]]
         if {$time < $previous} {
             error "wave file $path line $lineNumber: time runs backwards"
         }
@@ -164,40 +170,152 @@ proc measure::Between {a b fraction} {
     return [expr {$a + ($b - $a) * $fraction}]
 }
 
-# Samples to segments
+# Logic signals: crossings of half the swing, interpolated between rows
 
-proc measure::assign {samples segments} {
-    variable frame
-    variable early
-    variable late
+proc measure::crossings {times values name} {
+    set high [tcl::mathfunc::max {*}$values]
+    set low [tcl::mathfunc::min {*}$values]
+    if {$high - $low <= 0} {
+        error "$name does not toggle"
+    }
+    set middle [expr {($high + $low) / 2.0}]
+
+    set rises {}
+    set falls {}
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set before [lindex $values $k-1]
+        set after [lindex $values $k]
+        if {($before < $middle) == ($after < $middle)} {
+            continue
+        }
+        set time [Between [lindex $times $k-1] [lindex $times $k] \
+            [expr {($middle - $before) / ($after - $before)}]]
+        if {$after >= $middle} {
+            lappend rises $time
+        } else {
+            lappend falls $time
+        }
+    }
+    return [list $rises $falls]
+}
+
+# Complete high pulses as {rise fall}
+proc measure::pulses {times values name} {
+    lassign [crossings $times $values $name] rises falls
+    set pulses {}
+    set next 0
+    foreach rise $rises {
+        while {$next < [llength $falls] && [lindex $falls $next] <= $rise} {
+            incr next
+        }
+        if {$next == [llength $falls]} {
+            break
+        }
+        lappend pulses [list $rise [lindex $falls $next]]
+    }
+    return $pulses
+}
+
+# Input span of each strobed sample. The I sample holds the last four P0 and four P180 windows that
+# ended before its readout pulse began, and the Q sample likewise with P90 and P270. A sample whose
+# strobe lies in no readout pulse, or that follows fewer windows, gets no span and is dropped.
+proc measure::sample_spans {wave samples} {
+    set times [dict get $wave time]
+    foreach name {p0 p90 p180 p270 evi evq} {
+        set pulses($name) [pulses $times [dict get $wave $name] $name]
+    }
+
+    set spanned {}
+    foreach sample $samples {
+        set time [lindex $sample 0]
+        set spanI [HeldSpan $pulses(evi) $pulses(p0) $pulses(p180) $time]
+        set spanQ [HeldSpan $pulses(evq) $pulses(p90) $pulses(p270) $time]
+        if {[llength $spanI] && [llength $spanQ]} {
+            lappend spanned [list {*}$sample \
+                [expr {min([lindex $spanI 0], [lindex $spanQ 0])}] \
+                [expr {max([lindex $spanI 1], [lindex $spanQ 1])}]]
+        }
+    }
+    return $spanned
+}
+
+proc measure::HeldSpan {reads first second time} {
+    variable units
+    set readStart {}
+    foreach read $reads {
+        lassign $read rise fall
+        if {$rise <= $time && $time <= $fall} {
+            set readStart $rise
+            break
+        }
+    }
+    if {$readStart eq ""} {
+        return {}
+    }
+
+    set edges {}
+    foreach windows [list $first $second] {
+        set ended {}
+        foreach window $windows {
+            if {[lindex $window 1] <= $readStart} {
+                lappend ended $window
+            }
+        }
+        if {[llength $ended] < $units} {
+            return {}
+        }
+        foreach window [lrange $ended end-[expr {$units - 1}] end] {
+            lappend edges {*}$window
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges]]
+}
+
+# Samples to segments: a sample counts for a segment when its whole input span lies the margin
+# inside it. Samples are {time i q spanStart spanEnd}. The least distance from a kept span to its
+# segment's edges goes into the variable named by marginName.
+
+proc measure::fitting {samples segment} {
     variable margin
     variable epsilon
+    set start [dict get $segment start]
+    set end [dict get $segment end]
+    set found {}
+    foreach sample $samples {
+        lassign $sample - - - spanStart spanEnd
+        if {$spanStart >= $start + $margin - $epsilon && $spanEnd <= $end - $margin + $epsilon} {
+            lappend found $sample
+        }
+    }
+    return $found
+}
 
-    # Strobe delay after the centre of the input a sample stands for
-    set delay [expr {($early + $late) / 2}]
+proc measure::assign {samples segments {marginName ""}} {
+    variable frame
+    variable margin
+    if {$marginName ne ""} {
+        upvar 1 $marginName least
+    }
+    set least Inf
 
     set values [dict create]
     foreach segment $segments {
         set label [dict get $segment label]
         set start [dict get $segment start]
         set end [dict get $segment end]
-        set found {}
-        foreach sample $samples {
-            set centre [expr {[lindex $sample 0] - $delay}]
-            if {$centre >= $start + $margin - $epsilon && $centre <= $end - $margin + $epsilon} {
-                lappend found $sample
-            }
-        }
+        set found [fitting $samples $segment]
 
         # One sample a frame at most. The last is kept because it has settled longest.
         set allowed [expr {max(1, int(round(($end - $start) / $frame)))}]
         if {![llength $found]} {
-            error "segment $label ([Nanoseconds $start] to [Nanoseconds $end] ns) got no sample"
+            error "segment $label ([Nanoseconds $start] to [Nanoseconds $end] ns) got no sample whose input span lies [Nanoseconds $margin] ns inside it"
         }
         if {[llength $found] > $allowed} {
             error "segment $label got [llength $found] samples, at most $allowed fit at one a frame"
         }
-        dict set values $label [lrange [lindex $found end] 1 2]
+        lassign [lindex $found end] - i q spanStart spanEnd
+        dict set values $label [list $i $q]
+        set least [expr {min($least, $spanStart - $start, $end - $spanEnd)}]
     }
     return $values
 }
@@ -206,9 +324,13 @@ proc measure::Nanoseconds {seconds} {
     return [format %.4g [expr {$seconds * 1e9}]]
 }
 
-proc measure::segment_values {wavePath schedulePath} {
+proc measure::segment_values {wavePath schedulePath {marginName ""}} {
+    if {$marginName ne ""} {
+        upvar 1 $marginName least
+    }
     set segments [read_schedule $schedulePath]
-    return [assign [strobe_samples [read_wave $wavePath]] $segments]
+    set wave [read_wave $wavePath]
+    return [assign [sample_spans $wave [strobe_samples $wave]] $segments least]
 }
 
 # Figures on responses
@@ -230,6 +352,23 @@ proc measure::xtalk {r0 r90} {
     return [expr {abs($i0 * $q0 + $i90 * $q90) / sqrt($powerI * $powerQ)}]
 }
 
+# Turn of the I + jQ response from carrier phase 0 to carrier phase 90, in degrees within (-180, 180]
+proc measure::rotation_step {r0 r90} {
+    lassign $r0 i0 q0
+    lassign $r90 i90 q90
+    if {hypot($i0, $q0) <= 0 || hypot($i90, $q90) <= 0} {
+        error "rotation_step: no response to one carrier phase"
+    }
+    set step [expr {(atan2($q90, $i90) - atan2($q0, $i0)) * 180 / acos(-1)}]
+    while {$step > 180} {
+        set step [expr {$step - 360}]
+    }
+    while {$step <= -180} {
+        set step [expr {$step + 360}]
+    }
+    return $step
+}
+
 proc measure::singular {r0 r90} {
     lassign $r0 a c
     lassign $r90 b d
@@ -238,6 +377,34 @@ proc measure::singular {r0 r90} {
     set upper [expr {sqrt($sum + 2 * $determinant)}]
     set lower [expr {sqrt(max(0.0, $sum - 2 * $determinant))}]
     return [list [expr {($upper + $lower) / 2.0}] [expr {($upper - $lower) / 2.0}]]
+}
+
+# Least-squares response I = a cos(phase) + b sin(phase), Q = c cos(phase) + d sin(phase) over
+# points {phase_deg i q}, returned as the I and Q gains sqrt(a^2 + b^2) and sqrt(c^2 + d^2)
+proc measure::channel_gains {points} {
+    set pi [expr {acos(-1)}]
+    lassign {0.0 0.0 0.0 0.0 0.0 0.0 0.0} cc cs ss ci si cq sq
+    foreach point $points {
+        lassign $point phase i q
+        set c [expr {cos($phase * $pi / 180)}]
+        set s [expr {sin($phase * $pi / 180)}]
+        set cc [expr {$cc + $c * $c}]
+        set cs [expr {$cs + $c * $s}]
+        set ss [expr {$ss + $s * $s}]
+        set ci [expr {$ci + $c * $i}]
+        set si [expr {$si + $s * $i}]
+        set cq [expr {$cq + $c * $q}]
+        set sq [expr {$sq + $s * $q}]
+    }
+    set determinant [expr {$cc * $ss - $cs * $cs}]
+    if {abs($determinant) < 1e-9 * max(1.0, $cc * $ss)} {
+        error "channel_gains: the phases do not span two dimensions"
+    }
+    set a [expr {($ci * $ss - $si * $cs) / $determinant}]
+    set b [expr {($si * $cc - $ci * $cs) / $determinant}]
+    set c [expr {($cq * $ss - $sq * $cs) / $determinant}]
+    set d [expr {($sq * $cc - $cq * $cs) / $determinant}]
+    return [list [expr {hypot($a, $b)}] [expr {hypot($c, $d)}]]
 }
 
 proc measure::db {x} {
@@ -336,15 +503,22 @@ proc measure::ReadLines {path what} {
     return $lines
 }
 
-# Segments and sampled values of one chain bench run, for the post scripts
+# Segments, kept values and every fitting sample of one chain bench run, for the post scripts
 proc measure::bench_run {name} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
     variable home
-    set schedule [file join [file dirname $home] stim $name.sched]
-    return [dict create segments [read_schedule $schedule] \
-        values [segment_values [file join $::env(SIGNOFF_DIR) wave.txt] $schedule]]
+    set schedulePath [file join [file dirname $home] stim $name.sched]
+    set segments [read_schedule $schedulePath]
+    set wave [read_wave [file join $::env(SIGNOFF_DIR) wave.txt]]
+    set samples [sample_spans $wave [strobe_samples $wave]]
+    set values [assign $samples $segments least]
+    set all [dict create]
+    foreach segment $segments {
+        dict set all [dict get $segment label] [lmap sample [fitting $samples $segment] {lrange $sample 1 2}]
+    }
+    return [dict create segments $segments values $values all $all margin $least]
 }
 
 proc measure::Value {values label} {

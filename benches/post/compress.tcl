@@ -21,6 +21,21 @@ foreach size {small large} {
     set gain($size) [measure::db [expr {hypot($i, $q) / $amp}]]
 }
 
+# Bank to bank: the two samples of each -15 dBm segment come from the two banks
+set difference 0.0
+foreach phase {0 180} {
+    set pair [dict get $run all large_$phase]
+    if {[llength $pair] != 2} {
+        error "compress: large_$phase holds [llength $pair] samples, not one from each bank"
+    }
+    lassign $pair first second
+    foreach a $first b $second {
+        set difference [expr {max($difference, abs($a - $b))}]
+    }
+}
+
 puts [format "gain_small_db = %.3f" $gain(small)]
 puts [format "gain_large_db = %.3f" $gain(large)]
 puts [format "gain_delta_db = %.3f" [expr {$gain(large) - $gain(small)}]]
+puts [format "bank_difference_mv = %.3f" [expr {1e3 * $difference}]]
+puts [format "span_margin_ns = %.3f" [expr {1e9 * [dict get $run margin]}]]

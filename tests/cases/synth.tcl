@@ -70,41 +70,147 @@ proc synth::schedule {name segments} {
     return [write $name $text]
 }
 
-# Strobe times whose input centre lies at least the margin inside the segment, as measure::assign
-# takes them
-proc synth::window {segment} {
-    set delay [expr {($measure::early + $measure::late) / 2}]
-    return [list [expr {[dict get $segment start] + $measure::margin + $delay}] \
-        [expr {[dict get $segment end] - $measure::margin + $delay}]]
+# Chain timing. The first P0 window opens at start; P90, P180 and P270 follow a quarter period apart.
+# Every fourth P0 (P90) window ends a bank, and the I (Q) readout pulse rises 20 ps later and lasts
+# three periods. The strobe rises 1.7 ns after the I readout pulse and falls 2.5 ns later.
+namespace eval synth {
+    variable period 1.25e-9
+    variable readDelay 20e-12
+    variable strobeDelay 1.7e-9
+    variable level 1.2
 }
 
-# Strobe phase that puts the sample of a one-frame segment in the middle of its window, for
-# segments that start a whole number of frames after the first
-proc synth::phase {segments} {
-    set start [dict get [lindex $segments 0] start]
-    lassign [window [dict create start $start end [expr {$start + $measure::frame}]]] earliest latest
-    return [expr {fmod(($earliest + $latest) / 2, $measure::frame)}]
+proc synth::timing {start stop} {
+    variable period
+    variable readDelay
+    variable strobeDelay
+    set half [expr {$period / 2}]
+    set pulses [dict create]
+    foreach name {p0 p90 p180 p270} offset {0 0.25 0.5 0.75} {
+        set list {}
+        for {set k 0} {$start + ($k + $offset) * $period < $stop} {incr k} {
+            set rise [expr {$start + ($k + $offset) * $period}]
+            lappend list [list $rise [expr {$rise + $half}]]
+        }
+        dict set pulses $name $list
+    }
+    foreach read {evi evq} phase {p0 p90} {
+        set list {}
+        set windows [dict get $pulses $phase]
+        for {set k 3} {$k < [llength $windows]} {incr k 4} {
+            set rise [expr {[lindex $windows $k 1] + $readDelay}]
+            lappend list [list $rise [expr {$rise + 3 * $period}]]
+        }
+        dict set pulses $read $list
+    }
+    dict set pulses strb [lmap read [dict get $pulses evi] {
+        set rise [expr {[lindex $read 0] + $strobeDelay}]
+        list $rise [expr {$rise + 2 * $period}]
+    }]
+    return $pulses
 }
 
-# Chain model: strobes every frame at the given phase. A sample whose input centre lies at least
-# the margin inside a segment reads the response to it, any other sample reads junk.
-proc synth::chain {name segments response {phase {}} {junk {7.0 -7.0}}} {
-    if {$phase eq ""} {
-        set phase [phase $segments]
+# Input span of the sample strobed in readout pulse m, as measure::sample_spans finds it
+proc synth::span {start m} {
+    variable period
+    return [list [expr {$start + (4 * $m - 0.5) * $period}] [expr {$start + (4 * $m + 3.75) * $period}]]
+}
+
+# Wave file from pulse lists and output steps {time i q}, outputs stepping at their times
+proc synth::timed_wave {name pulses steps {columns {}}} {
+    variable level
+    if {![llength $columns]} {
+        set columns $measure::columns
+    }
+    set edges {}
+    dict for {signal list} $pulses {
+        foreach pulse $list {
+            lappend edges {*}$pulse
+        }
+    }
+    foreach step $steps {
+        lappend edges [lindex $step 0]
+    }
+    # edges closer than 10 ps are one edge, written as a 10 ps ramp
+    set rows {}
+    set last -Inf
+    foreach edge [lsort -real $edges] {
+        if {$edge - $last > 1e-14} {
+            lappend rows [expr {$edge - 5e-12}] [expr {$edge + 5e-12}]
+            set last $edge
+        }
+    }
+    set rows [linsert $rows 0 0.0]
+
+    set text "[join $columns {  }]\n"
+    set index [dict create]
+    foreach time $rows {
+        set named [dict create time $time iout 0.0 qout 0.0]
+        foreach step $steps {
+            if {[lindex $step 0] > $time} {
+                break
+            }
+            dict set named iout [lindex $step 1]
+            dict set named qout [lindex $step 2]
+        }
+        dict for {signal list} $pulses {
+            set value 0.0
+            foreach pulse $list {
+                if {[lindex $pulse 0] > $time} {
+                    break
+                }
+                if {$time < [lindex $pulse 1]} {
+                    set value $level
+                }
+            }
+            dict set named $signal $value
+        }
+        set fields {}
+        foreach column $columns {
+            lappend fields [format %.10e [expr {[dict exists $named $column] ? [dict get $named $column] : 0.5}]]
+        }
+        append text " [join $fields {  }]\n"
+    }
+    return [write $name $text]
+}
+
+# First P0 window that centres the span of readout pulse 1, the first with a full span, in the first
+# segment, given that segment's length in frames
+proc synth::centred {segments {frames 1}} {
+    set begin [dict get [lindex $segments 0] start]
+    lassign [span 0 1] a b
+    set start [expr {$begin + ($frames * $measure::frame - ($b - $a)) / 2 - $a}]
+    if {$start < 0} {
+        error "synth::centred: the first segment starts too early for a whole span"
+    }
+    return $start
+}
+
+# Chain model: a sample whose span lies the margin inside a segment reads the response to it, any
+# other sample reads junk. Every second sample, from the other bank, adds alternate to I and Q.
+proc synth::chain {name segments response {start {}} {junk {7.0 -7.0}} {alternate 0.0}} {
+    if {$start eq ""} {
+        set start [centred $segments [expr {round(([dict get [lindex $segments 0] end] - \
+            [dict get [lindex $segments 0] start]) / $measure::frame)}]]
     }
     set stop [expr {[dict get [lindex $segments end] end] + 8e-9}]
-    set samples {}
-    for {set ts $phase} {$ts < $stop} {set ts [expr {$ts + $measure::frame}]} {
+    set pulses [timing $start $stop]
+    set steps {}
+    set m 0
+    foreach strobe [dict get $pulses strb] {
+        lassign [span $start $m] a b
         set value $junk
         foreach segment $segments {
-            lassign [window $segment] earliest latest
-            if {$ts >= $earliest - 1e-15 && $ts <= $latest + 1e-15} {
-                set value [{*}$response $segment]
+            if {$a >= [dict get $segment start] + $measure::margin - 1e-15 &&
+                    $b <= [dict get $segment end] - $measure::margin + 1e-15} {
+                set value [lmap part [{*}$response $segment] {expr {$part + ($m % 2) * $alternate}}]
             }
         }
-        lappend samples [list $ts {*}$value]
+        # outputs settle before the strobe and hold until after it falls
+        lappend steps [list [expr {[lindex $strobe 0] - 1e-9}] {*}$value]
+        incr m
     }
-    return [wave $name $samples]
+    return [timed_wave $name $pulses $steps]
 }
 
 # Response I = A gI cos(p + r) + offsetI, Q = A gQ sin(p + r + e) + offsetQ, and a mirror that flips Q

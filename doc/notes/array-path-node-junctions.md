@@ -1,11 +1,18 @@
-# Select switches loaded the path node
+# Array gain lost in the mid-rail switches
 
-A transmission gate of 10 um NMOS and 20 um PMOS measured 461 ohm at mid-rail at tt and 1.1 kohm at
-ss_hot (1.08 V, 105 C), so the plan's 100 ohm of switch per unit would need gates near 100 um wide. The
-first array cut used 20 um and 40 um select switches, and an array run with ideal phases and an ideal Gm
-gave about 0.4 of the expected gain. Eight select switches hang on each path node, and their junctions
-put about 0.8 pF there, as much as a unit, so charge was lost to the node and carried into the next frame.
+The first array cut had a window transmission gate from each Gm drain to a path node and a select
+transmission gate from the path node to each unit, all near 0.6 V. An array run with ideal phases and an
+ideal Gm gave about 0.4 of the expected gain. We first put this down to the junctions of the eight
+select gates on the path node (about 0.8 pF), and cut the select gates to 8 um and 16 um and the window
+gates to 16 um and 32 um.
 
-The select switches are now 8 um and 16 um and the window switches 16 um and 32 um. The switch resistance
-only moves the Gm drain voltage, so its cost is drain swing at -15 dBm, which the compress bench at
-ss_hot shows. Bottom-plate selection would remove the select switches from the signal path.
+That was not the main loss. At mid-rail neither half of a gate is well on at 1.08 V and -40 C, and the
+window and select gates in series measured 13.4 kohm at ss_cold and 0.8 kohm at tt, against the 100 ohm
+that the gain budget assumed. The drain and path node reactance at 2.4 GHz is only 200 to 300 ohm, so
+most of the Gm current stayed on that capacitance. The junctions only added to it.
+
+The second cut moves every switch off mid-rail. Coupling capacitors take the array down to VREF
+(0.1 V), where NMOS switches with their gates at VDD are strong, and the unit is chosen on its grounded
+plate. BANK, SEL and PHASE in series now measure 87 ohm at tt and 103 ohm at ss_cold at VREF, and 130 ohm
+at ss_cold at VREF + 0.15 V (`signoff sim signoff/tomquad.toml array`). The junctions are still the
+larger part of the capacitance on the array input (array-input-capacitance.md).

@@ -7,3 +7,6 @@ followers' own VGS is largest at ss_hot.
 
 The VSHIFT gate divider was raised to 0.85 VDD and the followers widened from 24 um to 48 um, which lowers
 their VGS at 0.5 mA.
+
+The second array cut (doc/array.md) replaced the NMOS followers and their sinks with PMOS followers reading
+the banks at VREF, whose current sources keep over 0.2 V at 1.08 V.

@@ -9,3 +9,6 @@ top plates float with XIP, which costs about 0.9 pF of charge a node, four nodes
 VSHIFT is now driven by an NMOS follower whose gate sits on a decoupled rppd divider at 0.75 VDD, with two
 VBN units of standing current. The lift level was raised to about 0.42 V at the same time, so the lifted
 outputs keep the followers' sinks in saturation.
+
+The second array cut (doc/array.md) reads the banks at VREF with PMOS followers and lifts nothing, so
+VSHIFT is gone.

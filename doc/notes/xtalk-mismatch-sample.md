@@ -2,15 +2,18 @@
 
 The first whole sign-off run (trim bench, tt, five mismatch samples, schematic) left two of five samples
 short of the -18 dB row after trim: sample 3 at -17.6 dB (code 18, -14.9 dB untrimmed) and sample 4 at
--17.0 dB (code 16). The other three reached -18.6, -37.8 and -46.4 dB.
+-17.0 dB (code 16), and the second run (.ci/run on commit dc5aa99) -17.78 and -17.39 dB with the same codes.
+This note first put it down to the monitor's comparator offset (0.71 and 1.03 mV sigma) and to divider
+mismatch that the monitor cannot see.
 
-Sample 4 latched code 16 with the CK duty at 49.71 %, outside the 0.5 % dead zone, so its comparators'
-offsets moved the zone. The monitor's offset sigma is 0.71 and 1.03 mV against the 0.6 mV budget
-(doc/notes/monitor-comparator-offset.md). Sample 3 found a code inside the zone, and the rest is mismatch
-between the P0 and P90 dividers and drivers, which the monitor can't see because it reads CK and CKB at
-the divider's clock pins.
+The review of the first cut found the main cause in the bench. ngspice draws mismatch instance by instance
+in the order the netlist is expanded. The search deck expanded the phase generator first and the chain deck
+the match, bias and Gm first, so each sample's code was found on another phase generator and monitor than
+the one that was then measured. The search also started CKB's averages from one minus CK's duty, so a CKB
+error was not seen.
 
-The second whole run (.ci/run on commit dc5aa99) gave -17.78 dB for sample 3 and -17.39 dB for sample 4,
-with the same codes. This is still the first design attempt on the row, and the row stays open. The next
-steps are the comparator offset (less divider attenuation ahead of the comparators, larger input pairs)
-and larger devices in the divider's last stages and the phase drivers.
+Fix: the phase generator and monitor are now the first instances of the chip and the chip the first of the
+fixture, the trim bench prints one drawn parameter of a monitor input device and one of a divider device
+from both decks and fails on a difference, and CKB's averages start from CKB's own duty
+(doc/notes/trim-search-die.md). The comparator offset was lowered too, to 0.39 and 0.51 mV sigma
+(doc/notes/monitor-comparator-offset.md). The rerun figures are in the README.

@@ -1,0 +1,179 @@
+# The sampler array after the first cut
+
+The first transistor cut put every switch of the array on the signal at mid-rail: a window transmission
+gate from the Gm drain to a path node, and a select transmission gate from the path node to each unit's top
+plate. At 1.08 V and -40 C neither half of a gate at 0.6 V is well on, and the two in series measured
+13.4 kohm at ss_cold and 0.8 kohm at tt against the 100 ohm that the gain budget assumed. The drain and path
+node reactance at 2.4 GHz is 200 to 300 ohm, so most of the Gm current stayed on that capacitance, and the
+conversion gain came out at -7.4 dB at tt (-13.8 dB at ss_cold). The unit reset had the same trouble and
+left 72 % of the old sample at ss_cold.
+
+This page is the plan for the second cut of the array and of the levels around it. Everything not named
+here stays as in the first cut (the frequency plan, the four-path window and FIR, the Gm topology, the
+phase generator and monitor). A first version of this plan put the array at the Gm's drain level
+(0.39 V at 1.08 V) with NMOS switches; its review found those switches at 131 ohm at rest and 630 ohm at
++0.1 V at ss_cold, which is why the array now sits on its own, lower level behind coupling capacitors. A second review of
+that version found the C_p budget and the break-before-make missing and the readout transmission gate weak,
+which set the present sizes, the non-overlapping bank lines and the PMOS followers.
+
+## Levels
+
+A coupling capacitor C_c (cap_cmim, 4 pF) sits between each Gm drain and the array input that it feeds, so
+the Gm keeps its own output level (VCMA, set by its CMFB) and the array runs at a low reference VREF, where an
+NMOS with its gate at VDD has ample drive. The array is read out at that level too: the buffer's source
+followers are PMOS, whose gates sit happily near VSS, so no bottom-plate lift is needed.
+
+| Node | Level | Switches on it |
+|---|---|---|
+| Gm drains IOP ION IQP IQN | VCMA, as the Gm needs | none (C_c only) |
+| array inputs AIP AIN AQP AQN, bank top plates, SHARE (XIP XIN XQP XQN) | VREF = 0.1 V, swing up to plus and minus 0.12 V at -15 dBm | NMOS, gate at VDD: VGS at least 0.86 V at ss_cold |
+| unit bottom plates | VSS | NMOS, VGS = VDD |
+| buffer outputs OIP OIN OQP OQN | VREF + VSG, about 0.65 V | none |
+
+C_c carries no DC. The array input's level is refreshed every window, because the selected unit was reset
+to VREF and is larger than the node's other capacitance. The Gm's drain level is held by its CMFB and r_out.
+C_c sees plus q in a P0 window and minus q in the next P180 window for the wanted tone, so its voltage
+wobbles by q / C_c, 19 mV at -15 dBm, and adds that to the drain swing. The drain's own capacitance still
+carries between windows through C_c, which is nearly a short at 2.4 GHz, so it counts in C_p below.
+
+## Structure of one side of one path
+
+Each of the eight sides (four paths, P and N) has two banks of four 0.75 pF cap_cmim units, as before. The
+top plates of a bank's four units are one node (TA or TB). The unit is chosen on its bottom plate, and the
+window is timed on the bottom plates too, by one switch to VSS a bank. In the layout the switched plate of
+each unit is the MIM's upper plate (TopMetal1), because it floats for most of a frame and its parasitic to the
+substrate is the smaller one; the shared plate is the MIM's lower plate (Metal5).
+
+```
+ IOP --||-- AIP --+-- BANK_A (NMOS) -- TA ==[units 0..3, shared plates]   TA -- EV (NMOS) -- SHARE (XIP)
+      C_c         |                      switched plates b0..b3:           TA -- RST (NMOS) -- VREF
+                  |                        bk -- SEL_k (NMOS) -- BPA -- PHASE_A (NMOS, gate Px) -- VSS
+                  |                        bk -- PARK (NMOS) -- VSS
+                  +-- BANK_B (NMOS) -- TB ==[units 4..7], likewise with BPB, PHASE_B
+```
+
+| Switch | Count | At | Gate | Role | First size |
+|---|---|---|---|---|---|
+| PHASE_A, PHASE_B | 1 a bank, 16 | VSS | the path's phase | times the window | 20 um, about 40 ohm at ss_cold |
+| SEL_k | 1 a unit, 64 | VSS | select line k | joins unit k's switched plate to its bank's BP for its window | 20 um |
+| BANK_A, BANK_B | 2 a side, 16 | VREF | bank line | joins the integrating bank's shared plates to the array input | 30 um, about 40 ohm at rest and 60 ohm at +0.12 V, ss_cold |
+| PARK | 1 a unit, 64 | VSS | PARK line of the bank | holds the switched plates of a bank that is not integrating at VSS | 8 um |
+| EV | 1 a bank and side, 16 | VREF | EV | joins the bank's shared plates to SHARE | 20 um |
+| RST | 1 a bank and side, 16 | VREF | RST | returns the bank (and SHARE, through EV) to VREF with the switched plates at VSS | 40 um |
+
+The series path while a unit integrates is BANK, the unit, SEL and PHASE: about 120 ohm at ss_cold at rest
+and 140 ohm at +0.12 V, by the single-device figures of the review (770 ohm um for an NMOS at VSS, 965 ohm um
+at 0.08 V and about 1700 ohm um at 0.22 V, ss, 1.08 V, -40 C). With C_u in series with C_p that is
+omega R C near 0.5 rad at 2.4 GHz, about -1 dB, which the gain budget now carries. The array's block bench
+measures the path at VREF and VREF plus and minus 0.15 V at every corner, and the widths are set from it.
+
+## Capacitance carried between windows
+
+The array input node, the two banks that hang on it through their BANK switches, the floating plates and
+the Gm drain behind C_c all carry the last window's voltage into the next window (the plan's
+k_p = C_u / (C_u + 2 C_p)). The second review counted about 0.5 pF on one array input: the drain 0.135 pF,
+the two BANK switches that are on 86 fF and the two that are off 26 fF, the three floating units of the
+active bank 55 fF, the opposite path's whole bank 80 fF, the two top nodes about 100 fF and wiring 15 fF.
+The budget is therefore C_p = 0.5 pF and k_p = 0.43. Each bank has its own BP and PHASE switch, so the idle
+bank's SEL junctions stay off BP, and every switch on the node is sized no wider than its resistance needs.
+The array bench measures C_p by charge sharing with the real Gm netlist on the drain.
+
+When a bank leaves the input, its floating part leaves with a point sample of the node, and each floating
+unit's plate parasitic takes part of the node's last step. The arriving bank brings its top node at VREF at
+the start of the other path's last window. The review put these three terms at about -20 dB of 2.6 GHz leak
+before mismatch, so reject_2g6 is checked at every corner and over mismatch, and the parasitics named above
+are kept small.
+
+## Operation of one bank
+
+Each path's Johnson counter steps on the falling edge of its own phase, so a bank's eight states cover two
+frames (10 ns). States 0 to 3 integrate, states 4 to 7 read out and reset, and the other bank does the
+opposite.
+
+| State | BANK | SEL_k | PARK | EV | RST |
+|---|---|---|---|---|---|
+| 0 to 3 (integrate) | on | unit k on in state k | off | off | off |
+| 4, 5 (share and read) | off | off | on | on | off |
+| 6 (reset) | off | off | on | on | on |
+| 7 (idle) | off | off | on | off | off |
+
+P0 integrates in the first half of each period and P180 in the second, so P0's counter steps half a period
+before P180's. EV joins a P0 bank with a P180 bank, so EV and RST of the I banks are decoded from the
+lagging counter of the pair (P180's), and those of the Q banks from P270's. Both banks of the pair have then
+finished their fourth window, and P0's BANK_A returns 0.625 ns after RST ends. The reset release is retimed
+so that the leading counter (P0, P90) always steps first after reset, whatever the release time.
+
+Every handover is break-before-make. BANK_A and BANK_B of a path come from a non-overlapping pair, each bank's
+PARK line is the other bank's non-overlapped line, so a bank is off the input before its plates are parked,
+and EV and RST start at least 100 ps after the pair's BANK switches open. The qpsk and array benches check a
+gap of at least 50 ps between every BANK line and its own PARK line, and between every BANK line and its
+pair's EV and RST, at ss_cold and ff_cold.
+
+In state k the selected unit's switched plate is on its bank's BP, and the PHASE switch grounds BP during the
+window, so only that unit takes the current. The other three units of the bank have floating switched plates
+and keep their charge as the top node moves, each with its own plate parasitic (about 19 fF with its SEL and
+PARK junctions, 2.5 % of C_u). When the next unit is selected and its PHASE switch closes, the node returns to
+VREF apart from what C_p carried over.
+
+For readout the bank's top plates leave the input with their switched plates parked at VSS, and EV joins
+the bank with its cross-connected partner onto SHARE (P0.P with P180.N onto XIP, P0.N with P180.P onto XIN,
+and likewise P90 and P270 onto XQP and XQN), at VREF plus the signal, where the NMOS EV switch is strong. The
+PMOS follower reads SHARE directly. In state 6 RST, with EV still on, returns the bank and SHARE to VREF
+through a 40 um NMOS at VREF (about 25 ohm at ss_cold, with the four 8 um PARK switches in series on the
+differential part, about 25 ohm more), against about 3.2 pF, a time constant near 0.16 ns, so one 1.25 ns
+state leaves about 0.04 % of the old sample. The array bench prints the residue at every corner,
+differential and common mode apart.
+
+## Sequencer interface
+
+The select lines drive NMOS only, so their PMOS complements go. The bank lines come from each counter's
+last bit (BANK_A from the complement of Q3, BANK_B from Q3) through a non-overlapping pair of drivers. EV and
+RST keep the first cut's decode but take it from P180's and P270's counters, delayed by at least 100 ps. The
+sequencer keeps EVIA, EVIB, EVQA and EVQB as nets, since the benches read the readout timing from them.
+
+| Signal | Lines | Load a line |
+|---|---|---|
+| SELx_k | 32 | two 20 um NMOS, about 60 fF |
+| BANKx_A, BANKx_B (also the other bank's PARK) | 8 | two 30 um NMOS and eight 8 um NMOS, about 0.2 pF |
+| EV (I A, I B, Q A, Q B) | 4 | four 20 um NMOS, about 0.1 pF |
+| RST | 4 | four 40 um NMOS, about 0.2 pF |
+
+## Buffer
+
+The four followers become PMOS source followers with their bulk tied to their source, each with a PMOS
+current source from VDD and loaded by the next stage's 2 pF. With SHARE at 0.1 V plus or minus 0.12 V the
+output sits near 0.65 V, and the current source keeps more than 0.2 V at 1.08 V.
+
+## References
+
+VREF is a new reference, about 0.1 V, stiff against the resets (each returns about 3.2 pF to it every
+2.5 ns, one of four banks). VSHIFT is no longer used. VCMA stays the Gm's common-mode target.
+
+## Budgets that move
+
+| Item | First cut | Second cut estimate |
+|---|---|---|
+| Series switch resistance while integrating, ss_cold | 13.4 kohm | about 120 ohm at rest, 140 ohm at +0.12 V |
+| C_p on the array input | about 0.12 pF assumed, more in fact | about 0.5 pF, k_p about 0.43 |
+| Unit reset residue, ss_cold | 72 % | under 1 % |
+| Array MOS count | 420 | about 200 |
+
+## Noise at the source
+
+The source saw R_T = 1 kohm in parallel with the inductor's loss (about 1.44 kohm at Q = 10), 580 ohm at the
+chip. The on-chip termination is raised so that the inductor's loss carries most of the termination, and
+the bench L-match is retuned to step the 100 ohm source up to the new total. G times the resistance seen by
+the source rises with it, which lowers F_gm, and the tails' noise stays common mode.
+
+## What is checked
+
+| Item | Bench |
+|---|---|
+| switch resistance in series with a unit at VREF and VREF plus and minus 0.15 V, every corner | array block bench |
+| C_p of the array input by charge sharing | array block bench |
+| reset residue at every corner, differential and common mode | array block bench |
+| drain, array input and SHARE levels at every corner | qpsk (operating points) |
+| gaps between BANK, PARK, EV and RST lines at ss_cold and ff_cold | array and qpsk |
+| stage-by-stage gain at tt and ss_cold | qpsk and the Gm and array block benches |
+| bank-to-bank difference with a -15 dBm carrier | compress |
+| every specification row | as before |
