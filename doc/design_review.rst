@@ -162,8 +162,9 @@ version and B1 to B6 on the version that was built.
    * - R2
      - 1 + F_term + F_gm alone came to about 18.2 dB, with the source seeing 580 ohm at the chip.
      - serious
-     - The on-chip termination is raised and the L-match retuned, so the inductor's loss carries most of
-       the termination and G times the source-side resistance rises.
+     - The termination is raised to 20 kohm, the L-match retuned and the PMOS inputs shortened, which
+       brought 1 + F_term + F_gm from 18.1 to 14.3 dB. The whole estimate is still 24.3 dB, now set by the
+       followers and kT/C at the lower-than-planned gain (doc/notes/gm-noise-above-budget.md).
      - noise bench
    * - R3
      - The unit reset left 72 % of the old sample at ss_cold.
@@ -178,20 +179,23 @@ version and B1 to B6 on the version that was built.
    * - R5
      - The conversion gain spanned 10 dB over the corners.
      - serious
-     - Follows from R1 and R3. The qpsk bench prints the conversion gain and the I/Q gain imbalance.
+     - Follows from R1 and R3. The spread is now 4.9 dB (-2.1 dB at tt, -7.0 dB at ss_hot). The qpsk bench
+       prints the conversion gain and the I/Q gain imbalance.
      - qpsk at every corner, README
    * - R6
      - VSHIFT drooped 100 mV at each lift, and VCMA and VSHIFT needed about 25 ns to settle, which every
        chain run paid as its lead.
      - serious
-     - The lift is gone (B6), and VCMA and VREF are driven stiffly so that a chain run starts within a
-       few frames.
-     - bias bench, the chain benches' lengths
+     - The lift is gone (B6), VCMA only reaches the CMFB gate, VREF has its own follower in the array,
+       and the array inputs are held at VREF during reset, so the first stimulus segment starts at
+       6.65 ns against 22.99 ns before.
+     - ``qpsk.vref_v``, the chain benches' lengths
    * - R7
      - With a -15 dBm carrier at ss_hot the two banks differed by about 10 %, a 100 MHz tone as large as a
        -40 dBm wanted signal's whole output.
      - serious
-     - The banks are now reset at VREF through a strong NMOS and handed over break-before-make.
+     - Not fixed yet. The banks are now reset at VREF through a strong NMOS and handed over
+       break-before-make, but the compress bench still reads 7.85 mV between them at ss_hot.
      - ``compress.bank_difference_mv``
    * - A1
      - The first version of the array plan kept the array at the Gm drain level (0.39 V at 1.08 V) with

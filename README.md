@@ -11,64 +11,129 @@ apart on the carrier. Opposite paths are cross-connected differentially to give 
 a charge-sharing sum of four successive windows (1 + z^-1 + z^-2 + z^-3) filters the channel and
 decimates to 200 MS/s. The window nulls 3.2 GHz and the sum nulls 2.6 GHz, which folds to 200 MHz.
 
+The Gm drives the array through 4 pF coupling capacitors, so the array runs at its own low reference
+(VREF, about 0.1 V) while the Gm's drains stay at VDD/2. Units are chosen and their windows timed on their
+bottom plates by NMOS switches to VSS, the banks are shared and reset at VREF, and PMOS source followers
+read them out. doc/array.md describes the array and why it took this form.
+
 ## Block diagram
 
 ```
  100 ohm source -> L-match (bench) -> RFP, RFN
                                          |
- IBIAS -> tomquad_bias -> VCMA, VSHIFT, VBN (to gm, array, buffer)
-                                         v
-                                    tomquad_gm
+ IBIAS -> tomquad_bias -> VCMA, VBN     v
+                                    tomquad_gm (drains at VCMA = VDD/2)
                                          | IOP ION IQP IQN
                                          v
- CKIN -> tomquad_phasegen -- P0..P270 -> tomquad_array -- XIP XIN XQP XQN --> tomquad_buffer --> OIP OIN OQP OQN
-         (DUTY[4:0], /2)   \                  ^
-            | CK, CKB       +-> tomquad_sequencer (selects, EV, LIFT, RST) --> STRB
-            v
-       tomquad_monitor --> MON_HI, MON_LO
+ CKIN -> tomquad_phasegen -- P0..P270 -> tomquad_array (coupling capacitors, VREF, 64 units)
+         (DUTY[4:0], /2)   \                  ^            | XIP XIN XQP XQN
+            | CK, CKB       +-> tomquad_sequencer (selects, bank lines, EV, RST) --> STRB
+            v                                              v
+       tomquad_monitor --> MON_HI, MON_LO           tomquad_buffer --> OIP OIN OQP OQN
 ```
 
-| Cell | File | Function |
-|---|---|---|
-| tomquad_gm | cells/tomquad_gm.sp | complementary current-reuse pair with rppd degeneration, split I and Q drains, CMFB |
-| tomquad_array | cells/tomquad_array.sp | four paths, P and N sides, two banks of four 0.75 pF units, EV cross-connection, bottom-plate lift |
-| tomquad_phasegen | cells/tomquad_phasegen.sp | input inverter, slew-rate duty adjuster, CK/CKB splitter, divide-by-two, phase drivers |
-| tomquad_sequencer | cells/tomquad_sequencer.sp | four Johnson counters and the decode of select, EV, LIFT, RST and STRB |
-| tomquad_monitor | cells/tomquad_monitor.sp | RC averages of CK and CKB and a window comparator |
-| tomquad_buffer | cells/tomquad_buffer.sp | four NMOS source followers into 2 pF |
-| tomquad_bias | cells/tomquad_bias.sp | VBN mirror reference, VCMA and VSHIFT |
-| tomquad_top | cells/tomquad_top.sp | wiring only, included by the benches |
+| Cell | File | Function | MOS |
+|---|---|---|---|
+| tomquad_gm | cells/tomquad_gm.sp | complementary current-reuse pair with rppd degeneration, split I and Q drains, CMFB, 20 kohm termination | 26 |
+| tomquad_array | cells/tomquad_array.sp | coupling capacitors, VREF follower, four paths of two banks of four 0.75 pF units, bottom-plate selection, EV cross-connection | 205 |
+| tomquad_phasegen | cells/tomquad_phasegen.sp | input inverter, slew-rate duty adjuster, CK/CKB splitter and tapered drivers, divide-by-two, phase drivers | 144 |
+| tomquad_sequencer | cells/tomquad_sequencer.sp | four Johnson counters, select decode, non-overlapping bank lines, EV, RST and STRB | 396 |
+| tomquad_monitor | cells/tomquad_monitor.sp | RC averages of CK and CKB and a window comparator | 19 |
+| tomquad_buffer | cells/tomquad_buffer.sp | four PMOS source followers into 2 pF | 10 |
+| tomquad_bias | cells/tomquad_bias.sp | VBN mirror reference and VCMA | 1 |
+| tomquad_top | cells/tomquad_top.sp | wiring only, included by the benches | 801 in all |
 
 ## Results
 
-All figures below come from one `.ci/run` (`signoff run signoff/tomquad.toml`) on a clean clone of commit
-dc5aa99 (2026-12-19),
-simulated on the schematic (no layout is drawn yet) with estimated wire loads. The worst corner of each
-row is given. The noise figure is an estimate from .noise and folded kT/C, because ngspice has no periodic
-noise analysis.
+Every figure in this table comes from one `.ci/run` (`signoff run signoff/tomquad.toml`) on a clean clone of
+commit 9d29b5b (2026-12-20), simulated on the schematic with estimated wire loads; no layout is drawn yet.
+The worst corner of each row is given. The noise figure is an estimate from .noise and folded kT/C, because
+ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
 | qpsk_typical | 0 sign errors | 0 | qpsk, tt | met |
 | qpsk_corners | 0 sign errors | 0 | qpsk, every corner | met |
 | qpsk_length | at least 16 symbols | 16 | qpsk, every corner | met |
-| power | at most 16 mW | 14.65 mW | qpsk, tt | met |
-| reject_3g2 | at least 20 dB | 20.64 dB | tones, ss_hot | met |
-| reject_2g6 | at least 20 dB | 18.26 dB | tones, ss_cold | open |
-| reject_2g6_mismatch | at least 20 dB | 27.91 dB | tones, tt, 5 samples | met |
-| xtalk | at most -18 dB | -23.57 dB | trim, ss_cold | met |
-| xtalk_mismatch | at most -18 dB | -17.39 dB | trim, tt sample 4 | open |
-| compression | within 1 dB | -0.28 dB | compress, ss_hot | met |
-| noise_figure | at most 18 dB | 20.06 dB (estimate) | noise, tt | open |
-| cmfb_stability | at least 45 degrees | 50.6 degrees | cmfb, ff_cold | met |
+| power | at most 16 mW | 14.53 mW | qpsk, tt | met |
+| reject_3g2 | at least 20 dB | 18.78 dB | tones, ss_hot (18.94 at ss_cold, 29.15 at tt and ff_cold) | open |
+| reject_2g6 | at least 20 dB | 12.67 dB | tones, tt (21.75 to 23.49 elsewhere) | open |
+| reject_2g6_mismatch | at least 20 dB | 12.64 dB | tones, tt, 5 samples | open |
+| xtalk | at most -18 dB | -22.76 dB | trim, ss_cold | met |
+| xtalk_mismatch | at most -18 dB | -30.90 dB | trim, tt, 5 samples | met |
+| compression | within 1 dB | +0.245 dB | compress, ss_hot | met |
+| noise_figure | at most 18 dB | 24.29 dB (estimate) | noise, tt | open |
+| cmfb_stability | at least 45 degrees | 77.8 degrees | cmfb, ff_cold | met |
+| iq_sense (own row) | 45 to 135 degrees | 90.73 degrees | sense, tt | met |
 | model_gain | within 1 dB | not built | | open |
 | cal_bench, cal_reset, flow rows | | not built | | open |
 
-Reported rows: output offset 0.14 mV at most (qpsk, ss_cold), crosstalk before trim -18.88 dB at tt and
--15.02 dB at worst over mismatch (trim), crosstalk after trim -23.57 dB at worst against the -25 dB stretch
-goal (trim, ss_cold). Conversion gain from the available source voltage to OIP - OIN is -7.4 dB at tt,
--13.8 dB at ss_cold and -3.6 dB at ff_cold (qpsk). Every open row stands in signoff/pending with its
-figure, and each has a note in doc/notes/.
+Reported rows: output offset 0 mV at every corner (qpsk; the corner runs have no mismatch, so P and N
+match exactly), crosstalk before trim -19.31 dB at worst (tt; -21.08 dB at worst over the samples), and
+after trim -22.76 dB at worst (ss_cold) against the -25 dB stretch goal, which is met at the other three
+corners and in every sample (trim). The code is found at 1.2 V and 27 C and the chain then runs at the
+corner's own supply and temperature, so ss_cold gains nothing from the trim (-22.78 dB before it). Every open row stands in
+signoff/pending with its figure, and each has a note in doc/notes/. reject_3g2 was met by the first cut
+(20.64 dB at ss_hot) and is missed after the array redesign, so it is a regression
+(doc/notes/reject-3g2-slow.md).
+
+### Conversion gain and I/Q balance
+
+From the available source voltage to OIP - OIN (qpsk, same run; the first cut in brackets):
+
+| Corner | Conversion gain | I/Q gain imbalance | Kept span to segment edge |
+|---|---|---|---|
+| tt | -2.08 dB (-7.4) | 0.74 dB | 2.34 ns |
+| ss_hot | -7.00 dB | 0.96 dB | 2.07 ns |
+| ss_cold | -4.65 dB (-13.8) | 0.66 dB | 2.05 ns |
+| ff_cold | -2.24 dB (-3.6) | 0.24 dB | 1.59 ns |
+
+The spread over the corners is 4.9 dB, against 10.2 dB in the first cut. With a -15 dBm carrier at ss_hot
+the two banks' samples differ by up to 7.85 mV (compress, bank_difference_mv), which is not fixed yet.
+
+### Gain stage by stage
+
+Per volt available from the source, at 2.4 GHz (schematic). The match's gate gain and G come from the gm
+bench, the gain to XIP - XIN and to OIP - OIN from the noise bench's chain transient (`signoff sim
+signoff/tomquad.toml noise --corner tt` and `--corner ss_cold` on 9d29b5b). The array's transimpedance is
+what is left: the gain to XIP - XIN over the gate gain and G, so it also holds the Gm's loading by C_p and
+its own r_out.
+
+| Stage | Plan | tt | ss_cold |
+|---|---|---|---|
+| match, gate volts per available volt | 3.16 | 3.12 | 3.15 |
+| Gm, G into each output | 3.0 mS | 3.42 mS | 3.45 mS |
+| array, XIP - XIN per mA of G (4 k_p / (2 pi fc C_u)) | 265 ohm (k_p 0.75) | 90 ohm | 62 ohm |
+| follower | 0.90 | 0.875 | 0.864 |
+| whole, available volt to OIP - OIN | +7.1 dB | -1.6 dB | -4.8 dB |
+
+The array stage holds the whole shortfall: k_p is near 0.28 with C_p = 0.97 pF on each array input, against
+0.75 with the 0.12 pF that the plan assumed. The transient gains here come from the largest difference of
+strobed samples two frames apart, which reads 0.5 dB above the qpsk bench's mean at tt (-2.08 dB) and
+0.1 dB below it at ss_cold (-4.65 dB).
+
+## Bench times and CI
+
+| Bench | Kind | Simulated | What it prints | Wall minutes a run (.ci/run) |
+|---|---|---|---|---|
+| qpsk | deck | 200 ns | sign errors, symbols, decoded symbols, power, offset, operating points, gains, I/Q imbalance, strobe timing, handover gaps | 16.0 at tt, 14.7 to 20.9 elsewhere |
+| tones | deck | 130 ns | 2.6 and 3.2 GHz rejection, gain, crosstalk at code 16 | 10.7 at tt, 9.5 to 14.3 elsewhere, about 10 a sample |
+| trim | command | search, then 90 ns | code found at 1.2 V and 27 C, crosstalk at that code and at code 16, the drawn parameters of both decks | 17 to 24 |
+| sense | deck | 50 ns | turn of I + jQ for a quarter-period advance of the carrier | 4.2 |
+| compress | deck | 70 ns | gain at -40 and -15 dBm, bank-to-bank difference | 4.1 (ss_hot) |
+| noise | deck | .noise and 34 ns | each noise term, the gains used and the estimated noise figure | 5.0 |
+| cmfb | deck | .ac | CMFB phase margin over every unity crossing, loop gain at DC | under 0.1 |
+
+The times were taken in the `.ci/run` named under Results, with eight runs sharing eight cores. That run took
+52.0 minutes in all: 48.5 minutes for the sign-off of signoff/tomquad.toml, 3.4 minutes for the planted
+fault (one sense run at tt) and under a minute for the tests and the stimulus check.
+
+This machine ran the first cut's whole-chain deck (benches/chain.sp, 40 ns at tt, reltol = 1e-4) alone in
+710 s, 17.8 s for each simulated nanosecond, so it is close to the slowest machine of this kind (20 s a
+chain-ns). Scaled to that machine, the whole `.ci/run` would take 52.0 x 20 / 17.8 = 58 minutes, inside
+the 90-minute budget. The second cut and reltol = 1e-3 run the same chain at 4.5 s a chain-ns alone (178 s)
+(benches/chain.sp at tt) and at 4.8 s a chain-ns with eight runs sharing the cores (qpsk at tt). Every
+chain bench sets its `minutes` for the slow machine with about twice the time it took here.
 
 ## Tools
 
@@ -85,30 +150,26 @@ make test     # tests of the measurement and stimulus scripts
 make signoff  # the whole sign-off, as CI runs it (about 50 minutes on 8 cores)
 ```
 
+Any bench runs at one corner with `signoff sim signoff/tomquad.toml BENCH --corner NAME` (tt, ss_hot,
+ss_cold, ff_cold). tests/cases/crossed.toml adds five crossed corners for the block benches
+(doc/notes/crossed-corners.md), for example `signoff sim tests/cases/crossed.toml gm --corner ff_hot_low`.
+
 `make stim` regenerates the RF stimulus files in benches/stim/ from benches/stim/stimulus.tcl. The
 generated files are committed.
 
 ## Benches
 
-| Bench | Kind | What it prints | Wall minutes a run at tt |
-|---|---|---|---|
-| qpsk | deck, 128 ns | sign errors, symbols, decoded symbols, power, offset, operating points, strobe timing | 10.2 |
-| tones | deck, 148 ns | 2.6 and 3.2 GHz rejection, gain, crosstalk at code 16 | 11.8 |
-| trim | command | code found at 1.2 V and 27 C, crosstalk at that code and at code 16 | 10.3 (two chain runs in parallel, about 18 CPU minutes) |
-| compress | deck, 68 ns | gain at -40 and -15 dBm, follower sink voltages | 5.3 (ss_hot) |
-| noise | deck, .ac and .noise | each noise term and the estimated noise figure | under 1 |
-| cmfb | deck, .ac | CMFB phase margin, unity-gain frequency, loop gain | under 1 |
-
-The times were taken with eight runs sharing eight cores. The first whole-chain deck (benches/chain.sp,
-40 ns at tt) took 3.0 minutes alone, about 4.5 s for each simulated nanosecond. The whole spec check took
-33 minutes on eight cores, and the planted fault adds one qpsk run at tt (9 minutes).
-
 Each chain bench drives the chip from a 100 ohm differential source through a high-pass L-match (inductor
 with the series loss of Q = 10), the clock from 50 ohm with 30 ps edges, and loads every output with a
-2 pF cap_cmim. Outputs are sampled at the rising edges of STRB, and each sample is assigned to the input
-segment that it stands for (benches/lib/measure.tcl). Tones are run at carrier phases 0, 90, 180 and 270
-degrees, and every figure uses the differences of opposite phases, so offsets cancel and no rotation of
-the chain hides a leak.
+2 pF cap_cmim. Outputs are sampled at the rising edges of STRB. Each sample's input span is read from the
+run's own phase and readout signals, and a sample counts for a segment only when its whole span lies 0.5 ns
+inside it (benches/lib/measure.tcl, doc/notes/segment-sampling.md). Segments are two frames long, with their
+edges in the middle of a frame that is not kept. Tones are run at carrier phases 0, 90, 180 and 270 degrees,
+and every figure uses the differences of opposite phases, so offsets cancel and no rotation of the chain
+hides a leak.
+
+The block benches (gm, array, phasegen, monitor, sequencer, chain) are run while designing and are not
+used by any row, so CI does not run them.
 
 ## Ports
 
@@ -124,18 +185,18 @@ the chain hides a leak.
 | STRB | out | 200 MHz sample strobe, the next stage samples on its rising edge |
 | MON_HI, MON_LO | out | CK duty above or below the dead zone |
 
-The outputs are valid around the rising edge of STRB. From the qpsk runs, the I outputs have had 1.60 to
-1.75 ns to settle at that edge and hold for 0.90 to 1.26 ns after it, and the Q outputs 1.29 to 1.43 ns
-and 1.21 to 1.58 ns, over the four corners.
+The outputs are valid around the rising edge of STRB. From the qpsk runs, the I outputs have had 1.44 to
+1.49 ns to settle at that edge and hold for 0.85 to 0.92 ns after it, and the Q outputs have had 1.14 to
+1.18 ns to settle, over the four corners.
 
 ## Known gaps
 
-These targets of the block plan are not met in this first cut and are not rows of the specification:
-the Gm output resistance (1.85 kohm, so r_out C_u is 1.4 ns against 2 ns), the Gm load-to-tail imbalance
-(about 4 % at the slow corners against 0.5 %), phase edges of 46 to 52 ps at the slow corners against 20
-to 40 ps, the monitor's comparator offset (0.7 and 1.0 mV sigma against 0.6 mV), and the sequencer's size
-(about 530 devices against 400). VCMA sags by up to 64 mV under the reset charge. Their notes are in
-doc/notes/.
+Besides the open rows, these targets of the block plan are not met and are not rows of the specification:
+the array input carries C_p = 0.96 to 0.98 pF against the 0.5 pF budget (array bench), which costs about
+5 dB of conversion gain and most of the noise figure; the two banks differ by up to 7.85 mV with a -15 dBm
+carrier at ss_hot (compress); the Gm's r_out C_u is near 1.1 ns against 2 ns and its load-to-tail imbalance
+reaches 3.7 % at ss_cold against 0.5 % (gm bench); the phase edges reach 44 ps at the slow corners against
+20 to 40 ps (phasegen bench). Their notes are in doc/notes/.
 
 ## Layout of the repository
 
@@ -145,4 +206,4 @@ doc/notes/.
 | benches/ | ngspice decks, the trim command bench, stimulus generator, measurement library and post scripts |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tests of the measurement code, synthetic cases and the planted faults |
-| doc/ | design review table and notes on design failures |
+| doc/ | the array's design (array.md), the design review table and notes on design failures |

@@ -177,3 +177,27 @@ the source rises with it, which lowers F_gm, and the tails' noise stays common m
 | stage-by-stage gain at tt and ss_cold | qpsk and the Gm and array block benches |
 | bank-to-bank difference with a -15 dBm carrier | compress |
 | every specification row | as before |
+
+## As built
+
+The cell follows this plan with 205 MOS, 64 units and four coupling capacitors (cells/tomquad_array.sp), and
+the sequencer has 396 devices. Three things were added while it was built. VREF comes from a follower
+inside the array, biased from VBN, with 20 pF of cap_cmim. Eight 2 um NMOS hold the array inputs and SHARE
+at VREF while the chip is in reset, so the coupling capacitors start charged to the drain level
+(doc/notes/array-input-start-level.md). The lagging counter of each pair is held while the leading one is in
+state 0, so the leading counter steps first after any reset release.
+
+The array bench (`signoff sim signoff/tomquad.toml array --corner X`, schematic with estimated wire loads,
+Gm drain at VDD/2) gives:
+
+| Corner | VREF (V) | Series path at VREF - 0.15, VREF, VREF + 0.15 V (ohm) | C_p, whole and array side (pF) | Reset residue, differential and common mode (%) |
+|---|---|---|---|---|
+| tt | 0.111 | 82, 87, 97 | 0.96, 0.70 | 0.007, -0.65 |
+| ss_hot | 0.112 | 117, 127, 150 | 0.98, 0.71 | 0.21, -1.24 |
+| ss_cold | 0.102 | 93, 103, 130 | 0.97, 0.70 | 0.07, -1.07 |
+| ff_cold | 0.110 | 66, 69, 74 | 0.96, 0.69 | 0.00, -0.42 |
+
+The series path and the residue meet their targets. C_p is about twice the 0.5 pF budget, so k_p is near 0.28
+and the conversion gain is about 5 dB under what the budget allowed (doc/notes/array-input-capacitance.md).
+The handover gaps in the sequencer bench are at least 143 ps (BANK to its PARK) and 181 ps (EV after the
+pair's BANK opens) at ff_cold, and 327 and 414 ps at ss_cold.

@@ -11,7 +11,7 @@ Every noise figure here comes from a scratch copy of the .noise part of benches/
 with tomquad_bias, the 100 ohm source and the L-match, one cap_cmim unit on each output and no ideal hold,
 21 points from 2.3 to 2.5 GHz. f_term is the termination and match noise over the source's, and f_gm is 11
 times the rest over the source's, as in the bench. VCMA was forced to VDD/2 by an ideal source in these runs,
-because tomquad_bias in the working tree sets 0.36 VDD. The gm and cmfb figures come from copies of
+because tomquad_bias then set 0.36 VDD; it is back at VDD/2 now. The gm and cmfb figures come from copies of
 benches/gm.sp and benches/cmfb.sp with the same change.
 
 ## Where the noise came from
@@ -89,3 +89,25 @@ The rest of the imbalance is the fixed sink's drain 15 mV under the tails' at ss
 which works in triode, 4 mV off the real ones. With tomquad_bias as it stands (VCMA at 0.34 to 0.38 VDD)
 the signoff gm bench finds the NMOS inputs out of saturation at every corner but ff_cold, and the cmfb
 bench finds no margin at ss_hot and ss_cold, as in gm-nmos-headroom-vcma.md.
+
+## The whole estimate
+
+The noise row is the whole of F = 1 + f_term + f_gm + f_ktc + f_buf at tt, with every gain from the noise
+bench's own transient of the chain. Three attempts at the row are on record:
+
+| Attempt | What changed | f_term | f_gm | f_ktc | f_buf | Estimate |
+|---|---|---|---|---|---|---|
+| 1 | first cut (first .ci/run, gains from a formula) | 1.0 | 63.6 | 8.8 | 27.1 | 20.06 dB, 27.8 dB with the measured gain |
+| 2 | Gm noise (attempt 4 above), R_T 20 kohm, match retuned | 0.61 | 25.3 | not run | not run | 1 + f_term + f_gm = 14.3 dB |
+| 3 | second array cut, PMOS followers, gains from the chain | 0.61 | 25.3 | 36.5 | 205 | 24.29 dB |
+
+(Attempt 3: `signoff sim signoff/tomquad.toml noise --corner tt` on the commit that brought the second array
+cut, schematic; the chain's gain from the source EMF was -6.4 dB to XIP - XIN and -7.6 dB to OIP - OIN.)
+
+The followers now dominate. Each PMOS follower with its current source puts about 5.9e-9 V^2 on its 2 pF load
+(the follower 3.4e-9, its current source 2.5e-9, in a breakdown run of the buffer alone), against a source
+noise of 5.8e-11 V^2 referred through the chain's gain. That gain is about 9 dB under the plan's, mostly
+because the array input carries C_p = 0.97 pF against the 0.12 pF that the first plan assumed
+(doc/notes/array-input-capacitance.md), so k_p is near 0.28. Even noiseless, a follower's kT/C on 2 pF would
+leave f_buf near 70 at this gain. The row therefore needs the conversion gain back, which means a smaller
+array input capacitance, before the follower or the Gm is worth more work. The row stays open.
