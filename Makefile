@@ -1,7 +1,9 @@
 TCLSH ?= tclsh
+MAGIC ?= magic
+PYTHON_EXE ?= python3
 CONFIG = signoff/tomquad.toml
 
-.PHONY: stim test qpsk signoff
+.PHONY: stim test qpsk signoff layout extracted layout-png
 
 # stimulus files, generated and committed
 stim:
@@ -19,3 +21,19 @@ qpsk:
 # whole sign-off, as CI runs it
 signoff:
 	signoff run $(CONFIG)
+
+# sampler array layout, drawn by Magic into build/layout (GDS and .mag cells)
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/tomquad_array.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile /dev/null ../../layout/tomquad_array.tcl < /dev/null
+	test -s build/layout/tomquad_array.gds
+
+# extracted array with each switch's fingers joined, which signoff simulates in place of Magic's netlist
+extracted: layout
+	signoff extract layout/extract.toml tomquad_array
+	$(TCLSH) layout/merge_fingers.tcl build/extracted/tomquad_array.spice build/layout/tomquad_array.spice
+
+# picture of the array layout for the docs, generated and committed
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tomquad_array.gds doc/tomquad_array_layout.png

@@ -19,7 +19,7 @@ Xcoupling coupling 0 cap_cmim w=51.6u l=51.6u
 * whole array on the Gm and its bias, the I lines driven by the bench
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100u
-Xbias ibias vcma vbn vdd 0 tomquad_bias
+Xbias ibias vcma vbn vref vdd 0 tomquad_bias
 Xgm rfp rfn iop ion iqp iqn vcma vbn cmfb cmfb vdd 0 tomquad_gm
 Cwiop iop 0 50f
 Cwion ion 0 50f
@@ -32,7 +32,7 @@ Xarray iop ion iqp iqn p0 0 p180 0
 + 0 0 0 0 0 0 0 0
 + banka bankb 0 0 banka bankb 0 0
 + evia start 0 0 rstia start 0 0
-+ xip xin xqp xqn start vbn vdd 0 tomquad_array
++ xip xin xqp xqn start vref 0 tomquad_array
 
 * Every I bank is reset up to 0.8 ns with both banks on the input and their plates parked. Bank B
 * leaves at 0.9 ns, and unit 1 of each bank A stays selected with the windows open. The drains then
@@ -73,15 +73,15 @@ set num_threads=1
 * and PHASE at VSS, from their conductance at zero drain-source voltage. The unit's own 55 mohm is left
 * out.
 op
-let vref = v(xarray.vref)
-echo "vref_v = $&vref"
+let vref_level = v(vref)
+echo "vref_v = $&vref_level"
 let drain_op = v(iop)
 set drain_op = "$&drain_op"
-let level = vref - 0.15
+let level = vref_level - 0.15
 set low = "$&level"
-let level = vref
+let level = vref_level
 set mid = "$&level"
-let level = vref + 0.15
+let level = vref_level + 0.15
 set high = "$&level"
 let select = 1/@n.xrbank.xu0.xmsel.nsg13_lv_nmos[gds]
 let phase = 1/@n.xrbank.xmphase.nsg13_lv_nmos[gds]
@@ -145,10 +145,10 @@ echo "drain_shift_mv = $&drain_shift"
 
 meas tran ip_before find v(xip) at=shared
 meas tran in_before find v(xin) at=shared
-meas tran ref_before find v(xarray.vref) at=shared
+meas tran ref_before find v(vref) at=shared
 meas tran ip_after find v(xip) at=reset_end
 meas tran in_after find v(xin) at=reset_end
-meas tran ref_after find v(xarray.vref) at=reset_end
+meas tran ref_after find v(vref) at=reset_end
 meas tran ip_released find v(xip) at=released
 meas tran in_released find v(xin) at=released
 let dm_before = ip_before - in_before

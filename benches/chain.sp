@@ -7,7 +7,7 @@ tomquad chain timing at the carrier, code 16
 
 .save v(xdut.evia) v(xdut.evib) v(xdut.evqa) v(xdut.evqb) v(xdut.rstia) v(xdut.rstib) v(xdut.rstqa) v(xdut.rstqb)
 + v(xdut.bank0_a) v(xdut.bank0_b) v(xdut.bank90_a) v(xdut.bank90_b) v(xdut.bank180_a) v(xdut.bank180_b) v(xdut.bank270_a) v(xdut.bank270_b)
-+ v(xdut.xarray.vref) v(xdut.xarray.aip) v(xdut.p180) v(xdut.p270) v(vdd) v(strb) v(oip) v(oin) v(oqp) v(oqn) v(xdut.p0) v(xdut.p90) v(xdut.xip) v(xdut.xin) v(xdut.xqp) v(xdut.xqn) v(xdut.iop) v(xdut.ion) v(xdut.vcma) i(vsupply)
++ v(xdut.vref) v(xdut.xarray.aip) v(xdut.p180) v(xdut.p270) v(vdd) v(strb) v(oip) v(oin) v(oqp) v(oqn) v(xdut.p0) v(xdut.p90) v(xdut.xip) v(xdut.xin) v(xdut.xqp) v(xdut.xqn) v(xdut.iop) v(xdut.ion) v(xdut.vcma) i(vsupply)
 .tran 10p 40n
 
 .control
@@ -28,7 +28,7 @@ let vcma = v(xdut.vcma)
 let xip = v(xdut.xip)
 let evi = v(xdut.evia)+v(xdut.evib)
 let evq = v(xdut.evqa)+v(xdut.evqb)
-let vref = v(xdut.xarray.vref)
+let vref = v(xdut.vref)
 let aip = v(xdut.xarray.aip)
 wrdata wave.txt strb iout qout xi xq p0 p90 iop ion vcma xip evi evq vref aip
 

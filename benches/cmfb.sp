@@ -3,7 +3,7 @@ tomquad gm common-mode loop bench
 * supply and bias
 VDD vdd 0 {vdd}
 IBIAS 0 ibias dc 100u
-XBIAS ibias vcma vbn vdd 0 tomquad_bias
+XBIAS ibias vcma vbn vref vdd 0 tomquad_bias
 
 * inputs terminated by the source and match, signal off
 RSP 0 srcp 50

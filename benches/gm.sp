@@ -4,7 +4,7 @@ tomquad gm block bench
 * supply and bias
 VDD vdd 0 {vdd}
 IBIAS 0 ibias dc 100u
-XBIAS ibias vcma vbn vdd 0 tomquad_bias
+XBIAS ibias vcma vbn vref vdd 0 tomquad_bias
 XGM rfp rfn iop ion iqp iqn vcma vbn cmo cmo vdd 0 tomquad_gm
 
 * 100 ohm differential source, one volt of EMF, 0.5 V available

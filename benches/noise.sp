@@ -13,7 +13,7 @@ Bemfn emfn 0 V=-0.5*amp*v(envelope)*cos(2*pi*2.4e9*time)
 * gm block with its own bias, source and match for .noise
 VGDD gdd 0 {vdd}
 IGBIAS 0 gbias dc 100u
-XGBIAS gbias gvcma gvbn gdd 0 tomquad_bias
+XGBIAS gbias gvcma gvbn gvref gdd 0 tomquad_bias
 XGM grfp grfn giop gion giqp giqn gvcma gvbn gcmo gcmo gdd 0 tomquad_gm
 VSP gsp 0 dc 0 ac 0.5
 VSN gsn 0 dc 0 ac 0.5 180
@@ -29,7 +29,6 @@ XCUD giqn 0 cap_cmim w=22.36u l=22.36u
 
 * followers alone, each held at VREF by the charge of two banks (6 pF) and a 1 Mohm bias resistor,
 * whose own noise is taken out of the sum, each into 2 pF
-XGVREF gvbn gvref gdd 0 tomquad_array_vref
 XRBIP gvref bxip 0 rppd w=0.5u l=1900u
 XRBIN gvref bxin 0 rppd w=0.5u l=1900u
 XRBQP gvref bxqp 0 rppd w=0.5u l=1900u

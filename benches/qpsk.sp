@@ -8,7 +8,7 @@ tomquad QPSK burst on transistors
 .save v(strb) v(oip) v(oin) v(oqp) v(oqn) v(vdd) i(vsupply)
 + v(xdut.p0) v(xdut.p90) v(xdut.p180) v(xdut.p270) v(xdut.evia) v(xdut.evib) v(xdut.evqa) v(xdut.evqb)
 + v(xdut.rstia) v(xdut.bank0_a) v(xdut.bank0_b) v(xdut.bank180_a)
-+ v(xdut.iop) v(xdut.ion) v(xdut.iqp) v(xdut.iqn) v(xdut.vcma) v(xdut.xarray.vref) v(xdut.xarray.aip)
++ v(xdut.iop) v(xdut.ion) v(xdut.iqp) v(xdut.iqn) v(xdut.vcma) v(xdut.vref) v(xdut.xarray.aip)
 + v(xdut.xip) v(xdut.xin)
 .tran 10p {tstop}
 
@@ -42,7 +42,7 @@ meas tran drain_ion_v avg v(xdut.ion) from=$&tfirst to=$&tstop
 meas tran drain_iqp_v avg v(xdut.iqp) from=$&tfirst to=$&tstop
 meas tran drain_iqn_v avg v(xdut.iqn) from=$&tfirst to=$&tstop
 meas tran vcma_v avg v(xdut.vcma) from=$&tfirst to=$&tstop
-meas tran vref_v avg v(xdut.xarray.vref) from=$&tfirst to=$&tstop
+meas tran vref_v avg v(xdut.vref) from=$&tfirst to=$&tstop
 meas tran array_input_v avg v(xdut.xarray.aip) from=$&tfirst to=$&tstop
 let half = supply_voltage/2
 meas tran strobe_time when v(strb)=$&half rise=10

@@ -3,7 +3,7 @@ tomquad sequencer: bank, park, evaluate and reset gaps and the strobe position, 
 * phase generator, sequencer and array, the Gm drains held at a fixed level
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100u
-Xbias ibias vcma vbn vdd 0 tomquad_bias
+Xbias ibias vcma vbn vref vdd 0 tomquad_bias
 Vclock clock_source 0 PULSE(0 {vdd} 0 30p 30p 282.5p 625p)
 Rclock clock_source ckin 50
 Vreset reset_source 0 PWL(0 0 2.17n 0 2.2n {vdd})
@@ -29,7 +29,7 @@ Xarray drain drain drain drain p0 p90 p180 p270
 + sel270_0 sel270_1 sel270_2 sel270_3 sel270_4 sel270_5 sel270_6 sel270_7
 + bank0_a bank0_b bank90_a bank90_b bank180_a bank180_b bank270_a bank270_b
 + evia evib evqa evqb rstia rstib rstqa rstqb
-+ xip xin xqp xqn rstq vbn vdd 0 tomquad_array
++ xip xin xqp xqn rstq vref 0 tomquad_array
 
 .tran 10p 30n
 

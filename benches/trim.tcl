@@ -31,6 +31,8 @@ namespace eval trim {
     variable simulator {}
 }
 
+source [file join $trim::root benches lib measure.tcl]
+
 proc trim::fail {message} {
     return -code error "trim: $message"
 }
@@ -59,11 +61,6 @@ proc trim::searchHeader {text} {
     return [join $lines \n]
 }
 
-# A finite number, as ngspice prints it
-proc trim::isNumber {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
-}
-
 # Draw prints
 
 # Prints the delvto draw of each device in drawDevices, in the search deck (index 0) or the chain (1).
@@ -88,7 +85,7 @@ proc trim::parseDraws {log} {
             fail "log has [expr {[llength $found] / 2}] draw_$block lines, not one"
         }
         set value [lindex $found 1]
-        if {![isNumber $value]} {
+        if {![measure::is_finite $value]} {
             fail "log gives draw_$block as '$value'"
         }
         dict set draws $block $value
@@ -187,7 +184,7 @@ proc trim::parseSearchLog {log} {
             fail "search log has [expr {[llength $found] / 2}] $name lines, not one"
         }
         set value [string trim [lindex $found 1]]
-        if {![isNumber $value]} {
+        if {![measure::is_finite $value]} {
             fail "search log gives $name as '$value'"
         }
         dict set figures $name $value
@@ -294,27 +291,27 @@ proc trim::checkMonotonic {code} {
     }
 }
 
-# Bisection for the first code with MON_LO low, which must have MON_HI low too
+# The first code with MON_LO low, which must have MON_HI low too. Code 16's duty predicts the code
+# that centres CK, and the search walks from there to the edge of MON_LO. Each search run takes minutes,
+# and a close prediction needs fewer of them than a bisection over 32 codes.
 proc trim::findCode {} {
     variable runs
     variable results
-    set below -1
-    set above 32
-    while {$above - $below > 1} {
-        set middle [expr {($above + $below) / 2}]
-        if {[dict get [evaluate $middle] lo]} {
-            set below $middle
-        } else {
-            set above $middle
+    variable dutyStep
+    set nominal [evaluate 16]
+    set code [expr {16 + round((0.5 - [dict get $nominal ck_duty]) / $dutyStep)}]
+    set code [expr {min(31, max(0, $code))}]
+    if {[dict get [evaluate $code] lo]} {
+        while {[dict get [evaluate $code] lo]} {
+            if {$code == 31} {
+                fail "MON_LO is high up to code 31, the top code, so the duty stays below the dead zone ($runs runs)"
+            }
+            incr code
         }
-    }
-    if {$above == 32} {
-        fail "MON_LO is high at every code, so the duty stays below the dead zone ($runs runs)"
-    }
-    set code $above
-    evaluate $code
-    if {$code > 0} {
-        evaluate [expr {$code - 1}]
+    } else {
+        while {$code > 0 && ![dict get [evaluate [expr {$code - 1}]] lo]} {
+            incr code -1
+        }
     }
     checkMonotonic $code
     if {[dict get $results $code hi]} {
@@ -473,7 +470,6 @@ proc trim::main {argv} {
     if {"--search-only" in $argv} {
         return
     }
-    source [file join $root benches lib measure.tcl]
     crosstalk [chain $code]
 }
 

@@ -7,7 +7,7 @@
 + SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
 + BANK0_A BANK0_B BANK90_A BANK90_B BANK180_A BANK180_B BANK270_A BANK270_B
 + EVIA EVIB EVQA EVQB RSTIA RSTIB RSTQA RSTQB
-+ XIP XIN XQP XQN RSTQ VBN VDD VSS
++ XIP XIN XQP XQN RSTQ VREF VSS
 
 * coupling capacitors
 * The lower plate, with the larger substrate parasitic, faces the Gm drain.
@@ -15,20 +15,6 @@ XCCIP AIP IOP cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing 
 XCCIN AIN ION cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
 XCCQP AQP IQP cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
 XCCQN AQN IQN cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
-
-* lower plates to substrate
-CPLATEIP IOP VSS 20f
-CPLATEIN ION VSS 20f
-CPLATEQP IQP VSS 20f
-CPLATEQN IQN VSS 20f
-
-* array input wires, to four banks each
-CWIREIP AIP VSS 15f
-CWIREIN AIN VSS 15f
-CWIREQP AQP VSS 15f
-CWIREQN AQN VSS 15f
-
-XVREF VBN VREF VDD VSS tomquad_array_vref
 
 * Array inputs and share nodes held at VREF while the chip is in reset, so the coupling capacitors
 * start charged to the drain level and the banks start empty. Otherwise the first resets and windows
@@ -61,62 +47,6 @@ XP270P AQP XQN P270 SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270
 + BANK270_A BANK270_B EVQA EVQB RSTQA RSTQB VREF VSS tomquad_array_side
 XP270N AQN XQP P270 SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
 + BANK270_A BANK270_B EVQA EVQB RSTQA RSTQB VREF VSS tomquad_array_side
-
-* control line wires: a select line reaches two units, the other lines four banks
-CWSEL0_0 SEL0_0 VSS 15f
-CWSEL0_1 SEL0_1 VSS 15f
-CWSEL0_2 SEL0_2 VSS 15f
-CWSEL0_3 SEL0_3 VSS 15f
-CWSEL0_4 SEL0_4 VSS 15f
-CWSEL0_5 SEL0_5 VSS 15f
-CWSEL0_6 SEL0_6 VSS 15f
-CWSEL0_7 SEL0_7 VSS 15f
-CWSEL90_0 SEL90_0 VSS 15f
-CWSEL90_1 SEL90_1 VSS 15f
-CWSEL90_2 SEL90_2 VSS 15f
-CWSEL90_3 SEL90_3 VSS 15f
-CWSEL90_4 SEL90_4 VSS 15f
-CWSEL90_5 SEL90_5 VSS 15f
-CWSEL90_6 SEL90_6 VSS 15f
-CWSEL90_7 SEL90_7 VSS 15f
-CWSEL180_0 SEL180_0 VSS 15f
-CWSEL180_1 SEL180_1 VSS 15f
-CWSEL180_2 SEL180_2 VSS 15f
-CWSEL180_3 SEL180_3 VSS 15f
-CWSEL180_4 SEL180_4 VSS 15f
-CWSEL180_5 SEL180_5 VSS 15f
-CWSEL180_6 SEL180_6 VSS 15f
-CWSEL180_7 SEL180_7 VSS 15f
-CWSEL270_0 SEL270_0 VSS 15f
-CWSEL270_1 SEL270_1 VSS 15f
-CWSEL270_2 SEL270_2 VSS 15f
-CWSEL270_3 SEL270_3 VSS 15f
-CWSEL270_4 SEL270_4 VSS 15f
-CWSEL270_5 SEL270_5 VSS 15f
-CWSEL270_6 SEL270_6 VSS 15f
-CWSEL270_7 SEL270_7 VSS 15f
-CWBANK0_A BANK0_A VSS 30f
-CWBANK0_B BANK0_B VSS 30f
-CWBANK90_A BANK90_A VSS 30f
-CWBANK90_B BANK90_B VSS 30f
-CWBANK180_A BANK180_A VSS 30f
-CWBANK180_B BANK180_B VSS 30f
-CWBANK270_A BANK270_A VSS 30f
-CWBANK270_B BANK270_B VSS 30f
-CWEVIA EVIA VSS 30f
-CWEVIB EVIB VSS 30f
-CWEVQA EVQA VSS 30f
-CWEVQB EVQB VSS 30f
-CWRSTIA RSTIA VSS 30f
-CWRSTIB RSTIB VSS 30f
-CWRSTQA RSTQA VSS 30f
-CWRSTQB RSTQB VSS 30f
-
-* share nodes, wire across the array to the buffer
-CXIP XIP VSS 100f
-CXIN XIN VSS 100f
-CXQP XQP VSS 100f
-CXQN XQN VSS 100f
 .ends tomquad_array
 
 * One side of one path. Each bank's BANK line is the other bank's PARK line.
@@ -137,10 +67,6 @@ XU0 TOP BP SEL0 PARK VSS tomquad_array_unit
 XU1 TOP BP SEL1 PARK VSS tomquad_array_unit
 XU2 TOP BP SEL2 PARK VSS tomquad_array_unit
 XU3 TOP BP SEL3 PARK VSS tomquad_array_unit
-
-* estimated loads: four lower plates and wire on TOP, wire on BP
-CTOP TOP VSS 40f
-CBP BP VSS 10f
 .ends tomquad_array_bank
 
 * Unit capacitor with its select and park switches
@@ -148,23 +74,4 @@ CBP BP VSS 10f
 XC PLATE TOP cap_cmim w=22.36u l=22.36u                  $ 0.75 pF, sets kT/C and the gain with the Gm
 XMSEL PLATE SEL BP VSS sg13_lv_nmos w=20u l=0.13u ng=4   $ at VSS, in series with the window
 XMPARK PLATE PARK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ only holds the plate, small for the plate parasitic
-CPLATE PLATE VSS 3f                                      $ upper plate and wire, estimated
 .ends tomquad_array_unit
-
-* VREF, 0.1 V
-* An NMOS follower sources the reset current and an rppd sinks it, 300 uA each way. The follower's
-* gate sits one VGS above a replica's drop across an rppd, so the level tracks the threshold.
-.subckt tomquad_array_vref VBN VREF VDD VSS
-XMN PBIAS VBN VSS VSS sg13_lv_nmos w=2.5u l=0.5u           $ one VBN unit, 12.5 uA
-XMPD PBIAS PBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u          $ pmos unit
-XMPR GATE PBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u           $ 12.5 uA into the replica
-XMR GATE GATE DROP VSS sg13_lv_nmos w=2u l=0.5u            $ replica, the follower over 24
-XRR DROP VSS VSS rppd w=0.5u l=10u                          $ 6 kohm, 75 mV, the follower sits 25 mV higher by DIBL
-XCG GATE VSS cap_cmim w=25.8u l=25.8u                       $ 1 pF, holds the follower gate
-XMF VDD GATE VREF VSS sg13_lv_nmos w=48u l=0.5u ng=12      $ follower, 300 uA
-XRS VREF VSS VSS rppd w=6u l=7.5u                           $ 330 ohm, 20 pF settles in about 3 ns
-XCA VREF VSS cap_cmim w=57.7u l=57.7u                       $ 5 pF
-XCB VREF VSS cap_cmim w=57.7u l=57.7u                       $ 5 pF
-XCC VREF VSS cap_cmim w=57.7u l=57.7u                       $ 5 pF
-XCD VREF VSS cap_cmim w=57.7u l=57.7u                       $ 5 pF, a reset joins 12 pF of banks
-.ends tomquad_array_vref

@@ -9,7 +9,7 @@ XPHASE CKIN RSTB DUTY4 DUTY3 DUTY2 DUTY1 DUTY0 P0 P90 P180 P270 CK CKB RSTQ VDD 
 
 XMON CK CKB MON_HI MON_LO VDD VSS tomquad_monitor
 
-XBIAS IBIAS VCMA VBN VDD VSS tomquad_bias
+XBIAS IBIAS VCMA VBN VREF VDD VSS tomquad_bias
 
 XGM RFP RFN IOP ION IQP IQN VCMA VBN CMFB CMFB VDD VSS tomquad_gm
 
@@ -28,7 +28,7 @@ XARRAY IOP ION IQP IQN P0 P90 P180 P270
 + SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
 + BANK0_A BANK0_B BANK90_A BANK90_B BANK180_A BANK180_B BANK270_A BANK270_B
 + EVIA EVIB EVQA EVQB RSTIA RSTIB RSTQA RSTQB
-+ XIP XIN XQP XQN RSTQ VBN VDD VSS tomquad_array
++ XIP XIN XQP XQN RSTQ VREF VSS tomquad_array
 
 XBUF XIP XIN XQP XQN OIP OIN OQP OQN VBN VDD VSS tomquad_buffer
 

@@ -76,7 +76,7 @@ proc deviceFigures {name selectWidth selectFingers {drop ""}} {
     if {$drop ne ""} {
         set bank [join [lsearch -all -inline -not -glob [split $bank \n] "$drop *"] \n]
     }
-    return [figures $name [list $idealBank "$mosLib\n$bank" "V1 VREF VSS 0.1" "V1 VREF VSS 0.15"]]
+    return [figures $name [list $idealBank "$mosLib\n$bank" "V3 VREF VSS 0.1" "V3 VREF VSS 0.15"]]
 }
 proc ratio {figures numerator denominator} {
     foreach key [list $numerator $denominator] {

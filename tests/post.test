@@ -81,6 +81,21 @@ test tones-xtalk {a quadrature error of 10.8 degrees at a rotation of 39.6} -bod
     dict get $figures xtalk_db
 } -result -14.55
 
+test tones-array {the drawn array's run reads the 3.2 GHz rejection and no 2.6 GHz figure} -body {
+    set segments [measure::read_schedule [file join $stim array_tones.sched]]
+    set wave [synth::chain array_tones.txt $segments \
+        [list synth::response {2400000000.0 {3.0 2.0} 3200000000.0 {0.05 0.02}} 33 0 {0.01 0.02} 0]]
+    lassign [synth::post [file join $post tones.tcl] $wave array_tones] status output
+    set figures [synth::figures $output]
+    list $status [dict get $figures rej_3g2_db] [dict get $figures gain_db] [dict exists $figures rej_2g6_db]
+} -result {0 32.04 7.959 0}
+
+test tones-array-short {a drawn array's run that stops before its 3.2 GHz tones fails} -body {
+    set segments [measure::read_schedule [file join $stim array_tones.sched]]
+    set wave [synth::chain short.txt [lrange $segments 0 3] [list synth::response {default {1.0 1.0}} 0 0 {0 0} 0]]
+    lindex [synth::post [file join $post tones.tcl] $wave array_tones] 0
+} -result 1
+
 test tones-missing-wave {no wave file fails} -body {
     lindex [synth::post [file join $post tones.tcl] ""] 0
 } -result 1

@@ -193,27 +193,43 @@ test search-ckb-start {a rerun starts CKB from its own measured duty} -body {
     trim::findCode
     set first [lindex $stub::calls 0]
     set second [lindex $stub::calls 1]
-    set measuredCk [expr {0.5 + 0.0026 * (15 - 17.3)}]
+    set measuredCk [expr {0.5 + 0.0026 * (16 - 17.3)}]
     list [lindex $first 0] [lindex $first 3] [lindex $second 0] [lindex $second 3] \
         [near [lindex $second 1] $measuredCk] [near [lindex $second 2] [expr {1 - $measuredCk + 0.004}]]
-} -result {15 1 15 2 1 1}
+} -result {16 1 16 2 1 1}
 
 test search-guess-one {after one code, the next starts a nominal step a code away on each side} -body {
     stub::setup
     trim::findCode
-    set run [lsearch -inline -index 0 $stub::calls 23]
-    set ck15 [expr {0.5 + 0.0026 * (15 - 17.3)}]
-    list [lindex $run 3] [near [lindex $run 1] [expr {$ck15 + 8 * 0.0025}]] \
-        [near [lindex $run 2] [expr {1 - $ck15 + 0.003 - 8 * 0.0025}]]
+    set run [lsearch -inline -index 0 $stub::calls 17]
+    set ck16 [expr {0.5 + 0.0026 * (16 - 17.3)}]
+    list [lindex $run 3] [near [lindex $run 1] [expr {$ck16 + 0.0025}]] \
+        [near [lindex $run 2] [expr {1 - $ck16 + 0.003 - 0.0025}]]
 } -result {1 1 1}
 
 test search-guess-two {after two codes, the next is extrapolated from them} -body {
-    stub::setup
-    trim::findCode
+    stub::setup centre 20.2
+    set code [trim::findCode]
     set run [lsearch -inline -index 0 $stub::calls 19]
-    list [lindex $run 3] [near [lindex $run 1] [expr {0.5 + 0.0026 * (19 - 17.3)}]] \
-        [near [lindex $run 2] [expr {0.5 - 0.0026 * (19 - 17.3) + 0.003}]]
-} -result {1 1 1}
+    list $code [lmap call $stub::calls {lindex $call 0}] [lindex $run 3] \
+        [near [lindex $run 1] [expr {0.5 + 0.0026 * (19 - 20.2)}]] \
+        [near [lindex $run 2] [expr {0.5 - 0.0026 * (19 - 20.2) + 0.003}]]
+} -result {20 {16 16 20 19} 1 1 1}
+
+test search-walk-up {a prediction below the edge walks up to it} -body {
+    stub::setup slope 0.0015 centre 22
+    list [trim::findCode] [lsort -integer -unique [lmap call $stub::calls {lindex $call 0}]]
+} -result {21 {16 20 21}}
+
+test search-walk-down {a prediction above the edge walks down to it} -body {
+    stub::setup slope 0.005 centre 18.6
+    list [trim::findCode] [lsort -integer -unique [lmap call $stub::calls {lindex $call 0}]]
+} -result {19 {16 18 19 20 21}}
+
+test search-bottom {a die whose duty sits in the dead zone at code 0 gives code 0} -body {
+    stub::setup centre -0.5
+    trim::findCode
+} -result 0
 
 test search-no-zone {a step across the whole dead zone fails} -body {
     stub::setup slope 0.006 centre 17.5
@@ -223,22 +239,22 @@ test search-no-zone {a step across the whole dead zone fails} -body {
 test search-all-low {MON_LO high at every code fails} -body {
     stub::setup centre 40
     trim::findCode
-} -returnCodes error -match glob -result {*MON_LO is high at every code*}
+} -returnCodes error -match glob -result {*MON_LO is high up to code 31*}
 
 test search-undecided {an undecided MON_LO fails the search} -body {
-    stub::setup levels {19 {lo_level 0.55}}
+    stub::setup levels {17 {lo_level 0.55}}
     trim::findCode
-} -returnCodes error -match glob -result {*MON_LO at code 19 sits at 0.550*}
+} -returnCodes error -match glob -result {*MON_LO at code 17 sits at 0.550*}
 
 test search-duty-not-monotonic {a code whose duty falls below a lower code's fails} -body {
-    stub::setup duties {23 0.40}
+    stub::setup duties {17 0.40}
     trim::findCode
-} -returnCodes error -match glob -result {*duty is not monotonic in code: code 15 gives CK 0.4940*code 23 gives CK 0.4000*}
+} -returnCodes error -match glob -result {*duty is not monotonic in code: code 16 gives CK 0.4966*code 17 gives CK 0.4000*}
 
 test search-hi-below {MON_HI high below the found code fails} -body {
-    stub::setup levels {15 {hi_level 0.9}}
+    stub::setup levels {16 {hi_level 0.9}}
     trim::findCode
-} -returnCodes error -match glob -result {*code 15 below the found code 17 has MON_HI 1 and MON_LO 1*}
+} -returnCodes error -match glob -result {*code 16 below the found code 17 has MON_HI 1 and MON_LO 1*}
 
 test search-draw-changes {a search run on another die fails} -body {
     stub::setup

@@ -65,7 +65,7 @@ proc measure::read_wave {path {names {}}} {
         }
         dict for {name index} $found {
             set value [lindex $fields $index]
-            if {![IsFinite $value]} {
+            if {![is_finite $value]} {
                 error "wave file $path line $lineNumber: $name is not a number ($value)"
             }
             dict lappend wave $name [expr {double($value)}]
@@ -82,7 +82,7 @@ proc measure::read_wave {path {names {}}} {
     return $wave
 }
 
-proc measure::IsFinite {value} {
+proc measure::is_finite {value} {
     if {![string is double -strict $value]} {
         return 0
     }
@@ -114,7 +114,7 @@ proc measure::read_schedule {path} {
             error "schedule $path line $lineNumber has a bad label or role"
         }
         foreach name {start end freq phase amp} {
-            if {![IsFinite [set $name]]} {
+            if {![is_finite [set $name]]} {
                 error "schedule $path line $lineNumber: $name is not a number ([set $name])"
             }
         }

@@ -1,18 +1,24 @@
 # Tone rejection, gain and untrimmed crosstalk from the phase-reversed tones
+# The argument names the stimulus (tones, or array_tones with the wanted and 3.2 GHz tones alone).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 
-set run [measure::bench_run tones]
+set name [expr {$argc > 0 ? [lindex $argv 0] : "tones"}]
+set run [measure::bench_run $name]
 set segments [dict get $run segments]
 set values [dict get $run values]
 
 # Responses to carrier phases 0 and 90, each reversed against its opposite
+set present {}
 foreach tone {fc f2g6 f3g2} {
+    if {[lsearch -index 1 $segments ${tone}_*] < 0} {
+        continue
+    }
+    lappend present $tone
     foreach phase {0 180 90 270} {
-        set label ${tone}_$phase
-        if {![dict exists $values $label]} {
-            error "tones: no segment $label"
+        if {![dict exists $values ${tone}_$phase]} {
+            error "tones: no segment ${tone}_$phase"
         }
     }
     set response($tone,0) [measure::reversal [dict get $values ${tone}_0] [dict get $values ${tone}_180]]
@@ -27,14 +33,16 @@ foreach tone {fc f2g6 f3g2} {
     set largest($tone) [expr {$smax / $amp}]
     set smallest($tone) [expr {$smin / $amp}]
 }
+if {"fc" ni $present || [llength $present] < 2} {
+    error "tones: $name has no wanted tone or no unwanted one"
+}
 
-set rejection_2g6 [measure::db [expr {$smallest(fc) / $largest(f2g6)}]]
-set rejection_3g2 [measure::db [expr {$smallest(fc) / $largest(f3g2)}]]
-set gain [measure::db [expr {($largest(fc) + $smallest(fc)) / 2}]]
-set crosstalk [measure::db [measure::xtalk $response(fc,0) $response(fc,90)]]
-
-puts [format "rej_2g6_db = %.2f" $rejection_2g6]
-puts [format "rej_3g2_db = %.2f" $rejection_3g2]
-puts [format "gain_db = %.3f" $gain]
-puts [format "xtalk_db = %.2f" $crosstalk]
+if {"f2g6" in $present} {
+    puts [format "rej_2g6_db = %.2f" [measure::db [expr {$smallest(fc) / $largest(f2g6)}]]]
+}
+if {"f3g2" in $present} {
+    puts [format "rej_3g2_db = %.2f" [measure::db [expr {$smallest(fc) / $largest(f3g2)}]]]
+}
+puts [format "gain_db = %.3f" [measure::db [expr {($largest(fc) + $smallest(fc)) / 2}]]]
+puts [format "xtalk_db = %.2f" [measure::db [measure::xtalk $response(fc,0) $response(fc,90)]]]
 puts [format "span_margin_ns = %.3f" [expr {1e9 * [dict get $run margin]}]]

@@ -49,6 +49,11 @@ proc tones_segments {} {
     return $list
 }
 
+# The drawn array's own run: the wanted and 3.2 GHz tones alone
+proc array_tones_segments {} {
+    return [lsearch -all -inline -not -glob [tones_segments] f2g6_*]
+}
+
 # The -15 dBm segments keep a sample from each bank
 proc compress_segments {} {
     global fc
@@ -216,7 +221,7 @@ proc write_bench {name placed {switchLabel ""}} {
     close $channel
 }
 
-foreach name {qpsk tones compress sense} {
+foreach name {qpsk tones array_tones compress sense} {
     write_bench $name [place [${name}_segments]]
 }
 write_bench trim [place [trim_segments]] nominal_0

@@ -20,10 +20,11 @@ B2 PLATE VSS I=v(PLATE,VSS)*v(@PHASE@,VSS)*100
 .ends tomquad_array_bank
 
 * bias and Gm: a drain at 0.4 V through 100 kohm with 0.2 pF, 0.25 pF with the bench's wire
-.subckt tomquad_bias IBIAS VCMA VBN VDD VSS
+.subckt tomquad_bias IBIAS VCMA VBN VREF VDD VSS
 R1 IBIAS VSS 1k
 V1 VCMA VSS 0.44
 V2 VBN VSS 0.4
+V3 VREF VSS 0.1
 .ends tomquad_bias
 .subckt tomquad_gm RFP RFN IOP ION IQP IQN VCMA VBN CMO CMG VDD VSS
 V1 LEVEL VSS 0.4
@@ -43,11 +44,10 @@ C2 ION VSS 0.2p
 + SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
 + BANK0_A BANK0_B BANK90_A BANK90_B BANK180_A BANK180_B BANK270_A BANK270_B
 + EVIA EVIB EVQA EVQB RSTIA RSTIB RSTQA RSTQB
-+ XIP XIN XQP XQN RSTQ VBN VDD VSS
++ XIP XIN XQP XQN RSTQ VREF VSS
 XC1 AIP IOP cap_cmim w=51.6u l=51.6u
 C1 AIP VSS 0.5p
 R1 AIP VREF 1g
-V1 VREF VSS 0.1
 * share nodes, charged 10 mV and 4 mV above VREF at 27 ns, and returned by RST with a 1 ns time
 * constant, so 1.09 ns of RST (the ramp counts half) leaves exp(-1.09) = 33.6 %
 C2 XIP VSS 1p

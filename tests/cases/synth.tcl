@@ -243,7 +243,7 @@ proc synth::segments {list {start 20e-9}} {
 }
 
 # Run a post script with SIGNOFF_DIR at a folder holding WAVE as wave.txt
-proc synth::post {script wave} {
+proc synth::post {script wave args} {
     set run [file join [folder] run_[file rootname [file tail $script]]]
     file delete -force $run
     file mkdir $run
@@ -252,7 +252,7 @@ proc synth::post {script wave} {
     }
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $run
-    set status [catch {exec [info nameofexecutable] $script 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output]
     unset ::env(SIGNOFF_DIR)
     array set ::env $saved
     return [list $status $output]

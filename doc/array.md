@@ -180,15 +180,16 @@ the source rises with it, which lowers F_gm, and the tails' noise stays common m
 
 ## As built
 
-The cell follows this plan with 205 MOS, 64 units and four coupling capacitors (cells/tomquad_array.sp), and
-the sequencer has 396 devices. Three things were added while it was built. VREF comes from a follower
-inside the array, biased from VBN, with 20 pF of cap_cmim. Eight 2 um NMOS hold the array inputs and SHARE
+The cell follows this plan with 200 MOS, 64 units and four coupling capacitors (cells/tomquad_array.sp), and
+the sequencer has 396 devices. Three things were added while it was built. VREF comes from an NMOS
+follower biased from VBN, with 20 pF of cap_cmim, which sits in the bias cell (tomquad_vref in
+cells/tomquad_bias.sp) so that the drawn array holds only NMOS and MIM. Eight 2 um NMOS hold the array inputs and SHARE
 at VREF while the chip is in reset, so the coupling capacitors start charged to the drain level
 (doc/notes/array-input-start-level.md). The lagging counter of each pair is held while the leading one is in
 state 0, so the leading counter steps first after any reset release.
 
-The array bench (`signoff sim signoff/tomquad.toml array --corner X`, schematic with estimated wire loads,
-Gm drain at VDD/2) gives:
+Before the array was drawn, the array bench (`signoff sim signoff/tomquad.toml array --corner X`, schematic
+with estimated wire loads, Gm drain at VDD/2) gave:
 
 | Corner | VREF (V) | Series path at VREF - 0.15, VREF, VREF + 0.15 V (ohm) | C_p, whole and array side (pF) | Reset residue, differential and common mode (%) |
 |---|---|---|---|---|
@@ -201,3 +202,33 @@ The series path and the residue meet their targets. C_p is about twice the 0.5 p
 and the conversion gain is about 5 dB under what the budget allowed (doc/notes/array-input-capacitance.md).
 The handover gaps in the sequencer bench are at least 143 ps (BANK to its PARK) and 181 ps (EV after the
 pair's BANK opens) at ff_cold, and 327 and 414 ps at ss_cold.
+
+## Layout
+
+The array is drawn by one Magic script, layout/tomquad_array.tcl (`make layout`). The switches and
+capacitors come from the kit's Magic device generators, and the script places and wires them with plain
+loops. Only NMOS and cap_cmim are drawn, on the substrate tied to VSS.
+
+Each bank is one tile: its four units in a row on one joined Metal5 lower plate (the bank's top node TA or
+TB), with the bank's switches in a row beside them. The sixteen tiles form a 4 x 4 Latin square, in which
+every path sits once in each row, each column and each 2 x 2 quadrant, so the centroids of the four paths
+all fall on the array's centre. The two banks of a side sit on a diagonal. A ring of dummy units with both
+plates on VSS surrounds the tiles.
+
+| Row | Column 0 | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|---|
+| 3 | P270.P.B | P180.P.B | P90.P.B | P0.P.B |
+| 2 | P90.N.B | P0.N.B | P270.N.B | P180.N.B |
+| 1 | P180.N.A | P270.N.A | P0.N.A | P90.N.A |
+| 0 | P0.P.A | P90.P.A | P180.P.A | P270.P.A |
+
+Rows 0 and 2 are mirrored, so that rows 0 and 1, and rows 2 and 3, face each other across a strip of
+Metal2 lines and no line passes over a unit. A row gets one line for each net that its tiles use, only as
+far as the last tile that needs it. The two rows of a strip share their EV, RST, SHARE and VREF lines in
+the middle of the strip. Metal3 spines at the left edge join each net's lines across the strips and carry
+the port labels. The phase lines run between VSS shields with their order turned over from row to row, so
+P0 to P270 have the same length and load, and the four array inputs swap order between rows for the same
+reason. The coupling capacitors and the hold switches stand in a column left of the spines.
+
+Magic extracts each finger as a transistor, so `make extracted` joins the fingers of each switch into one
+device before the benches simulate it (doc/notes/extracted-array-fingers.md).
