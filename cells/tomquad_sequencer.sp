@@ -31,28 +31,25 @@ XP270 SEL270_4 Q270_1 SEL270_3 Q270_3 N270_0 N270_1 N270_3
 + SEL270_1 SEL270_2 SEL270_5 SEL270_6 SEL270_7 BANK270_A BANK270_B NBANK270_A NBANK270_B VDD VSS tomquad_sequencer_path
 
 * unit 0 selects: exactly state 0 on the leading paths, since it also holds the lagging counter
-XS0_0 SEL0_4 Q0_3 SEL0_0 VDD VSS tomquad_sequencer_nor wp=8u wn=4u ngp=2  $ 60 fF of select gates and 75 fF of wire
-XS90_0 SEL90_4 Q90_3 SEL90_0 VDD VSS tomquad_sequencer_nor wp=8u wn=4u ngp=2  $ 60 fF of select gates and 75 fF of wire
-XS180_0 SEL180_4 SEL180_0 VDD VSS tomquad_sequencer_inv wp=8u wn=4u ngp=2  $ 135 fF, bank A is parked in states 5 to 7
-XS270_0 SEL270_4 SEL270_0 VDD VSS tomquad_sequencer_inv wp=8u wn=4u ngp=2  $ 135 fF, bank A is parked in states 5 to 7
+XS0_0 SEL0_4 Q0_3 SEL0_0 VDD VSS tomquad_sequencer_nor wp=4u wn=2u      $ 60 fF of select gates
+XS90_0 SEL90_4 Q90_3 SEL90_0 VDD VSS tomquad_sequencer_nor wp=4u wn=2u   $ 60 fF of select gates
+XS180_0 SEL180_4 SEL180_0 VDD VSS tomquad_sequencer_inv wp=4u wn=2u      $ 60 fF, bank A is parked in states 5 to 7
+XS270_0 SEL270_4 SEL270_0 VDD VSS tomquad_sequencer_inv wp=4u wn=2u      $ 60 fF, bank A is parked in states 5 to 7
 
 * evaluate and reset from the lagging counters
-XRI Q180_1 N180_1 N180_2 NBANK180_A NBANK180_B EVIA EVIB RSTIA RSTIB VDD VSS tomquad_sequencer_readout
-XRQ Q270_1 N270_1 N270_2 NBANK270_A NBANK270_B EVQA EVQB RSTQA RSTQB VDD VSS tomquad_sequencer_readout
+XRI Q180_1 N180_1 SEL180_3 SEL180_7 NBANK180_A NBANK180_B EVIA EVIB RSTIA RSTIB VDD VSS tomquad_sequencer_readout
+XRQ Q270_1 N270_1 SEL270_3 SEL270_7 NBANK270_A NBANK270_B EVQA EVQB RSTQA RSTQB VDD VSS tomquad_sequencer_readout
 
 * sample strobe, high in P270 states 1, 2, 5 and 6 (Q0 xor Q2), so it rises mid-way through both
 * pairs' share states. The gate drives the pin and its wire, about 0.1 pF.
-* It takes the flops' own outputs and local copies, so the select lines' drawn load does not move it.
-XSQ0 N270_0 SQ0 VDD VSS tomquad_sequencer_inv wp=2u wn=1u   $ local copy of Q0
-XSQ2 N270_2 SQ2 VDD VSS tomquad_sequencer_inv wp=2u wn=1u   $ local copy of Q2
-XMSA1 STRB SQ0 SA VDD sg13_lv_pmos w=6u l=0.13u        $ series pair, twice the nmos pair
-XMSA2 SA N270_2 VDD VDD sg13_lv_pmos w=6u l=0.13u      $ series pair
+XMSA1 STRB SEL270_4 SA VDD sg13_lv_pmos w=6u l=0.13u   $ series pair, twice the nmos pair
+XMSA2 SA SEL270_7 VDD VDD sg13_lv_pmos w=6u l=0.13u    $ series pair
 XMSB1 STRB N270_0 SB VDD sg13_lv_pmos w=6u l=0.13u     $ series pair
-XMSB2 SB SQ2 VDD VDD sg13_lv_pmos w=6u l=0.13u         $ series pair
-XMSC1 STRB SQ0 SC VSS sg13_lv_nmos w=3u l=0.13u        $ series pair, 0.1 pF in about 100 ps
-XMSC2 SC SQ2 VSS VSS sg13_lv_nmos w=3u l=0.13u         $ series pair
+XMSB2 SB SEL270_3 VDD VDD sg13_lv_pmos w=6u l=0.13u    $ series pair
+XMSC1 STRB SEL270_4 SC VSS sg13_lv_nmos w=3u l=0.13u   $ series pair, 0.1 pF in about 100 ps
+XMSC2 SC SEL270_3 VSS VSS sg13_lv_nmos w=3u l=0.13u    $ series pair
 XMSD1 STRB N270_0 SD VSS sg13_lv_nmos w=3u l=0.13u     $ series pair
-XMSD2 SD N270_2 VSS VSS sg13_lv_nmos w=3u l=0.13u      $ series pair
+XMSD2 SD SEL270_7 VSS VSS sg13_lv_nmos w=3u l=0.13u    $ series pair
 .ends tomquad_sequencer
 
 * Four-bit Johnson counter: 0000 1000 1100 1110 1111 0111 0011 0001
@@ -70,19 +67,19 @@ XM1 A D VDD VDD sg13_lv_pmos w=1u l=0.13u         $ minimum, 1.25 ns to settle
 XM2 X CLOCK A VDD sg13_lv_pmos w=1u l=0.13u       $ minimum
 XM3 X D VSS VSS sg13_lv_nmos w=0.5u l=0.13u       $ minimum
 * precharge stage, Y = D after the rising edge
-XM4 C RESET VDD VDD sg13_lv_pmos w=2u l=0.13u     $ in series with the precharge, same size
-XM5 Y CLOCK C VDD sg13_lv_pmos w=2u l=0.13u       $ precharges 12 um of gate in half a period
-XM6 Y X B VSS sg13_lv_nmos w=2u l=0.13u           $ evaluate stack
-XM7 B CLOCK VSS VSS sg13_lv_nmos w=2u l=0.13u     $ evaluate stack
+XM4 C RESET VDD VDD sg13_lv_pmos w=1u l=0.13u     $ in series with the precharge, same size
+XM5 Y CLOCK C VDD sg13_lv_pmos w=1u l=0.13u       $ precharges 6 um of gate in half a period
+XM6 Y X B VSS sg13_lv_nmos w=1u l=0.13u           $ evaluate stack
+XM7 B CLOCK VSS VSS sg13_lv_nmos w=1u l=0.13u     $ evaluate stack
 * reset holds Y low, so QB high
-XM8 Y RESET VSS VSS sg13_lv_nmos w=2u l=0.13u     $ wins against the precharge
+XM8 Y RESET VSS VSS sg13_lv_nmos w=1u l=0.13u     $ wins against the precharge
 * output stage, QB = not Y while the clock is high
-XM9 QB Y VDD VDD sg13_lv_pmos w=6u l=0.13u        $ QB also feeds up to three gates
-XM10 QB CLOCK E VSS sg13_lv_nmos w=6u l=0.13u     $ stack, as the pull-up
-XM11 E Y VSS VSS sg13_lv_nmos w=6u l=0.13u        $ stack, as the pull-up
-* Q drives a select line (60 fF of gates and up to 75 fF of drawn wire) besides the decode
-XM12 Q QB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the nmos
-XM13 Q QB VSS VSS sg13_lv_nmos w=6u l=0.13u       $ twice the first cut, for the drawn line
+XM9 QB Y VDD VDD sg13_lv_pmos w=3u l=0.13u        $ QB also feeds up to three gates
+XM10 QB CLOCK E VSS sg13_lv_nmos w=3u l=0.13u     $ stack, as the pull-up
+XM11 E Y VSS VSS sg13_lv_nmos w=3u l=0.13u        $ stack, as the pull-up
+* Q drives a select line (60 fF) besides the decode
+XM12 Q QB VDD VDD sg13_lv_pmos w=6u l=0.13u       $ twice the nmos
+XM13 Q QB VSS VSS sg13_lv_nmos w=3u l=0.13u       $ about 100 fF in under 100 ps at tt
 .ends tomquad_sequencer_flop
 
 * One path's selects and its non-overlapping bank lines. Bank A integrates in states 0 to 3 and
@@ -90,11 +87,11 @@ XM13 Q QB VSS VSS sg13_lv_nmos w=6u l=0.13u       $ twice the first cut, for the
 * bank's plates are parked. Units 3 and 4 take Q2 and Q0 directly.
 .subckt tomquad_sequencer_path Q0 Q1 Q2 Q3 N0 N1 N3 SEL1 SEL2 SEL5 SEL6 SEL7
 + BANKA BANKB NBANKA NBANKB VDD VSS
-XS1 N0 Q1 SEL1 VDD VSS tomquad_sequencer_nor wp=8u wn=4u ngp=2 $ 60 fF of select gates and 75 fF of wire
-XS2 N1 Q2 SEL2 VDD VSS tomquad_sequencer_nor wp=8u wn=4u ngp=2 $ 60 fF of select gates and 75 fF of wire
-XS5 Q0 N1 SEL5 VDD VSS tomquad_sequencer_nor wp=8u wn=4u ngp=2 $ 60 fF of select gates and 75 fF of wire
-XS6 Q1 SEL7 SEL6 VDD VSS tomquad_sequencer_nor wp=8u wn=4u ngp=2 $ 60 fF of select gates and 75 fF of wire
-XS7 Q2 SEL7 VDD VSS tomquad_sequencer_inv wp=12u wn=6u ngp=2 $ 60 fF of select gates and 75 fF of wire
+XS1 N0 Q1 SEL1 VDD VSS tomquad_sequencer_nor wp=4u wn=2u    $ 60 fF of select gates
+XS2 N1 Q2 SEL2 VDD VSS tomquad_sequencer_nor wp=4u wn=2u    $ 60 fF of select gates
+XS5 Q0 N1 SEL5 VDD VSS tomquad_sequencer_nor wp=4u wn=2u    $ 60 fF of select gates
+XS6 Q1 SEL7 SEL6 VDD VSS tomquad_sequencer_nor wp=4u wn=2u  $ 60 fF of select gates
+XS7 Q2 SEL7 VDD VSS tomquad_sequencer_inv wp=6u wn=3u       $ 60 fF of select gates and the readout gates
 
 * Each bank line is gated by the other's output, so a bank leaves the input before its plates are
 * parked and the other bank joins only after that. The small NORs set the gap.
@@ -109,8 +106,7 @@ XBB3 NBANKB BANKB VDD VSS tomquad_sequencer_inv wp=16u wn=8u ngp=4 ngn=2  $ 0.2 
 * Evaluate in states 4 to 6 (bank A) or 0 to 2 (bank B), reset in state 6 or 2. Each EV line is
 * enabled by the complement of the lagging path's other bank line, so it starts only after both
 * banks of the pair have left the inputs.
-.subckt tomquad_sequencer_readout Q1 N1 N2 NBANKA NBANKB EVA EVB RSTA RSTB VDD VSS
-XQ2 N2 Q2 VDD VSS tomquad_sequencer_inv wp=4u wn=2u                     $ local copy, the select line is slower
+.subckt tomquad_sequencer_readout Q1 N1 Q2 N2 NBANKA NBANKB EVA EVB RSTA RSTB VDD VSS
 XEVA N2 NBANKB EVA VDD VSS tomquad_sequencer_nor wp=12u wn=3u ngp=2     $ four 20 um EV gates, 0.1 pF
 XEVB Q2 NBANKA EVB VDD VSS tomquad_sequencer_nor wp=12u wn=3u ngp=2     $ four 20 um EV gates, 0.1 pF
 XRSTA Q1 N2 RSTA VDD VSS tomquad_sequencer_nor wp=16u wn=4u ngp=4       $ four 40 um RST gates, 0.2 pF
