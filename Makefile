@@ -25,6 +25,8 @@ signoff:
 # sampler array layout, drawn by Magic into build/layout (GDS and .mag cells)
 layout:
 	mkdir -p build/layout
+	# the schematic for LVS: its estimated wire loads are what the extraction replaces
+	sed '/^C/d' cells/tomquad_array.sp > build/layout/tomquad_array_lvs.sp
 	rm -f build/layout/*.mag build/layout/tomquad_array.gds
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile /dev/null ../../layout/tomquad_array.tcl < /dev/null
 	test -s build/layout/tomquad_array.gds

@@ -16,6 +16,18 @@ XCCIN AIN ION cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing 
 XCCQP AQP IQP cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
 XCCQN AQN IQN cap_cmim w=51.6u l=51.6u   $ 4 pF, five units, so the drain swing adds little
 
+* lower plates to substrate
+CPLATEIP IOP VSS 20f
+CPLATEIN ION VSS 20f
+CPLATEQP IQP VSS 20f
+CPLATEQN IQN VSS 20f
+
+* array input wires, to four banks each
+CWIREIP AIP VSS 15f
+CWIREIN AIN VSS 15f
+CWIREQP AQP VSS 15f
+CWIREQN AQN VSS 15f
+
 * Array inputs and share nodes held at VREF while the chip is in reset, so the coupling capacitors
 * start charged to the drain level and the banks start empty. Otherwise the first resets and windows
 * pump the offset into VREF for tens of nanoseconds.
@@ -47,6 +59,62 @@ XP270P AQP XQN P270 SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270
 + BANK270_A BANK270_B EVQA EVQB RSTQA RSTQB VREF VSS tomquad_array_side
 XP270N AQN XQP P270 SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
 + BANK270_A BANK270_B EVQA EVQB RSTQA RSTQB VREF VSS tomquad_array_side
+
+* control line wires: a select line reaches two units, the other lines four banks
+CWSEL0_0 SEL0_0 VSS 15f
+CWSEL0_1 SEL0_1 VSS 15f
+CWSEL0_2 SEL0_2 VSS 15f
+CWSEL0_3 SEL0_3 VSS 15f
+CWSEL0_4 SEL0_4 VSS 15f
+CWSEL0_5 SEL0_5 VSS 15f
+CWSEL0_6 SEL0_6 VSS 15f
+CWSEL0_7 SEL0_7 VSS 15f
+CWSEL90_0 SEL90_0 VSS 15f
+CWSEL90_1 SEL90_1 VSS 15f
+CWSEL90_2 SEL90_2 VSS 15f
+CWSEL90_3 SEL90_3 VSS 15f
+CWSEL90_4 SEL90_4 VSS 15f
+CWSEL90_5 SEL90_5 VSS 15f
+CWSEL90_6 SEL90_6 VSS 15f
+CWSEL90_7 SEL90_7 VSS 15f
+CWSEL180_0 SEL180_0 VSS 15f
+CWSEL180_1 SEL180_1 VSS 15f
+CWSEL180_2 SEL180_2 VSS 15f
+CWSEL180_3 SEL180_3 VSS 15f
+CWSEL180_4 SEL180_4 VSS 15f
+CWSEL180_5 SEL180_5 VSS 15f
+CWSEL180_6 SEL180_6 VSS 15f
+CWSEL180_7 SEL180_7 VSS 15f
+CWSEL270_0 SEL270_0 VSS 15f
+CWSEL270_1 SEL270_1 VSS 15f
+CWSEL270_2 SEL270_2 VSS 15f
+CWSEL270_3 SEL270_3 VSS 15f
+CWSEL270_4 SEL270_4 VSS 15f
+CWSEL270_5 SEL270_5 VSS 15f
+CWSEL270_6 SEL270_6 VSS 15f
+CWSEL270_7 SEL270_7 VSS 15f
+CWBANK0_A BANK0_A VSS 30f
+CWBANK0_B BANK0_B VSS 30f
+CWBANK90_A BANK90_A VSS 30f
+CWBANK90_B BANK90_B VSS 30f
+CWBANK180_A BANK180_A VSS 30f
+CWBANK180_B BANK180_B VSS 30f
+CWBANK270_A BANK270_A VSS 30f
+CWBANK270_B BANK270_B VSS 30f
+CWEVIA EVIA VSS 30f
+CWEVIB EVIB VSS 30f
+CWEVQA EVQA VSS 30f
+CWEVQB EVQB VSS 30f
+CWRSTIA RSTIA VSS 30f
+CWRSTIB RSTIB VSS 30f
+CWRSTQA RSTQA VSS 30f
+CWRSTQB RSTQB VSS 30f
+
+* share nodes, wire across the array to the buffer
+CXIP XIP VSS 100f
+CXIN XIN VSS 100f
+CXQP XQP VSS 100f
+CXQN XQN VSS 100f
 .ends tomquad_array
 
 * One side of one path. Each bank's BANK line is the other bank's PARK line.
@@ -67,6 +135,10 @@ XU0 TOP BP SEL0 PARK VSS tomquad_array_unit
 XU1 TOP BP SEL1 PARK VSS tomquad_array_unit
 XU2 TOP BP SEL2 PARK VSS tomquad_array_unit
 XU3 TOP BP SEL3 PARK VSS tomquad_array_unit
+
+* estimated loads: four lower plates and wire on TOP, wire on BP
+CTOP TOP VSS 40f
+CBP BP VSS 10f
 .ends tomquad_array_bank
 
 * Unit capacitor with its select and park switches
@@ -74,4 +146,5 @@ XU3 TOP BP SEL3 PARK VSS tomquad_array_unit
 XC PLATE TOP cap_cmim w=22.36u l=22.36u                  $ 0.75 pF, sets kT/C and the gain with the Gm
 XMSEL PLATE SEL BP VSS sg13_lv_nmos w=20u l=0.13u ng=4   $ at VSS, in series with the window
 XMPARK PLATE PARK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ only holds the plate, small for the plate parasitic
+CPLATE PLATE VSS 3f                                      $ upper plate and wire, estimated
 .ends tomquad_array_unit
