@@ -231,4 +231,26 @@ P0 to P270 have the same length and load, and the four array inputs swap order b
 reason. The coupling capacitors and the hold switches stand in a column left of the spines.
 
 Magic extracts each finger as a transistor, so `make extracted` joins the fingers of each switch into one
-device before the benches simulate it (doc/notes/extracted-array-fingers.md).
+device before signoff/tomquad_array.toml simulates it (doc/notes/extracted-array-fingers.md). The chain's
+own configuration still simulates the schematic, with the estimated wire loads below
+(doc/notes/sequencer-drawn-lines.md).
+
+The extracted wiring (`make extracted` on the committed script, capacitance only, to ground and to other
+nets, summed on each net) against the estimates that the schematic carried before the array was drawn:
+
+| Net | Extracted | Estimate |
+|---|---|---|
+| array inputs AIP, AIN, AQP, AQN | 125.0 to 126.8 fF | 15 fF |
+| share nodes XIP to XQN | 106.1 to 107.2 fF | 100 fF |
+| bank top nodes | 50.5 fF | 40 fF |
+| bank bottom plates BP | 28.1 to 28.4 fF | 10 fF |
+| unit switched plates | 13.1 to 14.1 fF | 3 fF |
+| phase lines P0 to P270, inside the array | 116.9 to 117.1 fF | none (the 50 fF of wire to the array stays in tomquad_top) |
+| select lines | 45.7 to 75.1 fF | 15 fF |
+| bank lines | 158.0 to 181.1 fF | 30 fF |
+| EV and RST lines | 55.6 to 71.5 fF | 30 fF |
+| all nets | 5652 fF | |
+
+The array inputs cost the most, because the common centroid spreads each input's four banks over two
+strips and four columns (doc/notes/array-layout-wiring.md). The heavier select and bank lines make
+the sequencer's handover later at the slow corners (doc/notes/sequencer-drawn-lines.md).
