@@ -202,7 +202,7 @@ every failing item is on the open list in signoff/pending, which CI prints.
 ## Use
 
 ```
-make extracted   # draws the array (make layout) and writes the extracted netlist that the benches use
+make extracted   # draws the array (make layout) and writes the netlist that signoff/tomquad_array.toml uses
 make qpsk        # QPSK burst on transistors at typical, prints the sent and decoded symbols
 make test        # tests of the measurement, stimulus, trim and extraction scripts
 make signoff     # the sign-off of signoff/tomquad.toml, as CI runs it
@@ -210,7 +210,8 @@ make layout-png  # redraws doc/tomquad_array_layout.png
 ```
 
 Any bench runs at one corner with `signoff sim signoff/tomquad.toml BENCH --corner NAME` (tt, ss_hot,
-ss_cold, ff_cold). tests/cases/crossed.toml adds five crossed corners for the block benches
+ss_cold, ff_cold). The drawn array's own two-tone bench runs, after `make extracted`, with `signoff sim
+signoff/tomquad_array.toml tones --corner NAME`. tests/cases/crossed.toml adds five crossed corners for the block benches
 (doc/notes/crossed-corners.md), for example `signoff sim tests/cases/crossed.toml gm --corner ff_hot_low`.
 
 `make stim` regenerates the RF stimulus files in benches/stim/ from benches/stim/stimulus.tcl. The
