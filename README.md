@@ -118,7 +118,8 @@ That costs the rejection and, with the trim code found at 1.2 V and 27 C, the cr
 ss_cold. The array's own configuration (signoff/tomquad_array.toml) simulates the extracted array in every
 `.ci/run`. A `signoff run` of it on the same array and sequencer, before the commit, gave DRC and LVS clean,
 reject_3g2_extracted at 33.32 dB at tt, 11.56 dB at ss_hot, 11.99 dB at ss_cold and 30.96 dB at ff_cold
-(open), and the planted fault read 17.80 dB at tt and 7.24 dB at ss_hot, so it was caught at tt.
+(open), and the planted fault read 17.80 dB at tt and 7.24 dB at ss_hot, so it was caught at tt. signoff counts a fault only on a row that passes without it, so the fault stands in
+signoff/pending until the row passes at every corner.
 
 ### Gain stage by stage
 
