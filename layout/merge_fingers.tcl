@@ -93,6 +93,7 @@ proc fingers::param {device name default} {
 
 # One device from a group of fingers, its drain on the first finger's drain net
 proc fingers::joined {group} {
+    variable summed
     set first [lindex $group 0]
     set drain [dict get $first drain]
     set w 0.0
@@ -117,12 +118,9 @@ proc fingers::joined {group} {
         set sourcePerimeter [expr {$sourcePerimeter + $ps}]
     }
     set source [dict get $first source]
-    if {$source eq $drain} {
-        fail "[dict get $first name] has its drain and source on one net"
-    }
     set extra {}
     dict for {name text} [dict get $first params] {
-        if {$name ni {w l as ad ps pd ng}} {
+        if {$name ni $summed && $name ne "l"} {
             lappend extra $name=$text
         }
     }
