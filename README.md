@@ -14,8 +14,8 @@ decimates to 200 MS/s. The window nulls 3.2 GHz and the sum nulls 2.6 GHz, which
 The Gm drives the array through 4 pF coupling capacitors, so the array runs at its own low reference
 (VREF, about 0.1 V) while the Gm's drains stay at VDD/2. Units are chosen and their windows timed on their
 bottom plates by NMOS switches to VSS, the banks are shared and reset at VREF, and PMOS source followers
-read them out. doc/array.md describes the array and why it took this form. The array is drawn in Magic
-and signed off extracted in its own configuration, while the chain's rows still run on its schematic.
+read them out. doc/array.md describes the array and why it took this form. The array is drawn in Magic,
+and every row runs on its extracted netlist.
 
 ## Block diagram
 
@@ -38,19 +38,17 @@ and signed off extracted in its own configuration, while the chain's rows still 
 | tomquad_gm | cells/tomquad_gm.sp | complementary current-reuse pair with rppd degeneration, split I and Q drains, CMFB, 20 kohm termination | 26 |
 | tomquad_array | cells/tomquad_array.sp, layout/tomquad_array.tcl | coupling capacitors, four paths of two banks of four 0.75 pF units, bottom-plate selection, EV cross-connection | 200 |
 | tomquad_phasegen | cells/tomquad_phasegen.sp | input inverter, slew-rate duty adjuster, CK/CKB splitter and tapered drivers, divide-by-two, phase drivers | 144 |
-| tomquad_sequencer | cells/tomquad_sequencer.sp | four Johnson counters, select decode, non-overlapping bank lines, EV, RST and STRB | 396 |
+| tomquad_sequencer | cells/tomquad_sequencer.sp | four Johnson counters, select decode, bank lines released by the phase edges, EV, RST and a latched STRB | 434 |
 | tomquad_monitor | cells/tomquad_monitor.sp | RC averages of CK and CKB and a window comparator | 19 |
 | tomquad_buffer | cells/tomquad_buffer.sp | four PMOS source followers into 2 pF | 10 |
 | tomquad_bias | cells/tomquad_bias.sp | VBN mirror reference, VCMA and the array's VREF follower | 6 |
-| tomquad_top | cells/tomquad_top.sp | wiring only, included by the benches | 801 in all |
+| tomquad_top | cells/tomquad_top.sp | wiring only, included by the benches | 839 in all |
 
 ## Results
 
-The chain's rows (signoff/tomquad.toml) still run on the schematic with estimated wire loads. Every figure
-in this table comes from one `.ci/run` on a clean clone of commit 9d29b5b (2026-12-20). Since then the chain
-has changed only where the VREF follower sits (now in the bias cell, which also changes the order of the
-mismatch draws) and where the trim search starts; .ci/run has not been repeated on the schematic.
-The worst corner of each row is given. The noise figure is an estimate from .noise and folded kT/C, because
+The chain's rows (signoff/tomquad.toml) run on the extracted array, with the other blocks as schematics.
+Every figure in this table comes from one `.ci/run` on a clean clone of commit 0489928 (2026-12-20). The
+worst corner of each row is given. The noise figure is an estimate from .noise and folded kT/C, because
 ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst) | Where | Status |
@@ -58,68 +56,50 @@ ngspice has no periodic noise analysis.
 | qpsk_typical | 0 sign errors | 0 | qpsk, tt | met |
 | qpsk_corners | 0 sign errors | 0 | qpsk, every corner | met |
 | qpsk_length | at least 16 symbols | 16 | qpsk, every corner | met |
-| power | at most 16 mW | 14.53 mW | qpsk, tt | met |
-| reject_3g2 | at least 20 dB | 18.78 dB | tones, ss_hot (18.94 at ss_cold, 29.15 at tt and ff_cold) | open |
-| reject_2g6 | at least 20 dB | 12.67 dB | tones, tt (21.75 to 23.49 elsewhere) | open |
-| reject_2g6_mismatch | at least 20 dB | 12.64 dB | tones, tt, 5 samples | open |
-| xtalk | at most -18 dB | -22.76 dB | trim, ss_cold | met |
-| xtalk_mismatch | at most -18 dB | -30.90 dB | trim, tt, 5 samples | met |
-| compression | within 1 dB | +0.245 dB | compress, ss_hot | met |
-| noise_figure | at most 18 dB | 24.29 dB (estimate) | noise, tt | open |
+| power | at most 16 mW | 15.45 mW | qpsk, tt | met |
+| reject_3g2 | at least 20 dB | 23.70 dB | tones, ss_hot (24.42 at ss_cold, 32.18 at tt, 33.52 at ff_cold) | met |
+| reject_2g6 | at least 20 dB | 11.77 dB | tones, ff_cold (15.47 at tt, 17.35 at ss_cold, 19.48 at ss_hot) | open |
+| reject_2g6_mismatch | at least 20 dB | 14.95 dB | tones, tt, 5 samples (up to 15.69) | open |
+| xtalk | at most -18 dB | -17.99 dB | trim, ss_cold (-20.05 at ss_hot, -38.27 at tt, -41.82 at ff_cold) | open |
+| xtalk_mismatch | at most -18 dB | -23.76 dB | trim, tt, 5 samples | met |
+| compression | within 1 dB | +0.347 dB | compress, ss_hot | met |
+| noise_figure | at most 18 dB | 26.71 dB (estimate) | noise, tt | open |
 | cmfb_stability | at least 45 degrees | 77.8 degrees | cmfb, ff_cold | met |
-| iq_sense (own row) | 45 to 135 degrees | 90.73 degrees | sense, tt | met |
+| iq_sense (own row) | 45 to 135 degrees | 92.66 degrees | sense, tt | met |
+| reject_3g2_extracted (signoff/tomquad_array.toml) | at least 20 dB | 23.70 dB | tones of that configuration, ss_hot (24.68 at ss_cold, 32.08 at tt, 33.58 at ff_cold) | met |
 | model_gain | within 1 dB | not built | | open |
 | cal_bench, cal_reset, flow rows | | not built | | open |
 
-Reported rows: output offset 0 mV at every corner (qpsk; the corner runs have no mismatch, so P and N
-match exactly), crosstalk before trim -19.31 dB at worst (tt; -21.08 dB at worst over the samples), and
-after trim -22.76 dB at worst (ss_cold) against the -25 dB stretch goal, which is met at the other three
-corners and in every sample (trim). The code is found at 1.2 V and 27 C and the chain then runs at the
-corner's own supply and temperature, so ss_cold gains nothing from the trim (-22.78 dB before it). Every open
-row stands in signoff/pending with its figure, and each has a note in doc/notes/. reject_3g2 was met by the
-first cut (20.64 dB at ss_hot) and is missed after the array redesign, so it is a regression
-(doc/notes/reject-3g2-slow.md).
+Reported rows: output offset 1.34 to 1.90 mV over the corners (qpsk; the extracted array is not exactly
+symmetric, while the corner runs have no mismatch), crosstalk before trim -20.45 dB at worst (tt; -20.74 dB at
+worst over the samples), and after trim -17.99 dB at worst (ss_cold) against the -25 dB stretch goal, which
+is met at tt, ff_cold and in four of the five samples. The code is found at 1.2 V and 27 C and the chain then
+runs at the corner's own supply and temperature; at ss_cold code 20 reads -17.99 dB where code 16 reads
+-30.29 dB (doc/notes/xtalk-trim-cold.md). Every open row stands in signoff/pending with its figure, and each
+has a note in doc/notes/. signoff/tomquad_array.toml ends in SIGNOFF PASS: DRC and LVS clean, the row met at
+every corner, and its planted fault caught (12.02 dB at ss_hot, three corners of four under the row).
+
+The bank lines are released by the phase edges (doc/notes/reject-3g2-slow.md), which brought the 3.2 GHz
+row back at the slow corners and let the chain run on the extracted array. On the schematic array the
+same sequencer gave reject_3g2 at 29.80 dB at ss_hot and 27.79 dB at ss_cold, and reject_2g6 at 12.62 dB
+at tt and 10.88 dB at ff_cold (tones, --samples 0, signoff sim before the commit). The 2.6 GHz leak that
+is left comes from the handover itself, which takes point samples of the array input inside the other
+path's windows (doc/notes/reject-2g6-tt.md).
 
 ### Conversion gain and I/Q balance
 
-From the available source voltage to OIP - OIN (qpsk, same run; the first cut in brackets):
+From the available source voltage to OIP - OIN (qpsk, same run; the schematic array of commit 9d29b5b in
+brackets):
 
 | Corner | Conversion gain | I/Q gain imbalance | Kept span to segment edge |
 |---|---|---|---|
-| tt | -2.08 dB (-7.4) | 0.74 dB | 2.34 ns |
-| ss_hot | -7.00 dB | 0.96 dB | 2.07 ns |
-| ss_cold | -4.65 dB (-13.8) | 0.66 dB | 2.05 ns |
-| ff_cold | -2.24 dB (-3.6) | 0.24 dB | 1.59 ns |
+| tt | -4.34 dB (-2.08) | 0.09 dB | 1.78 ns |
+| ss_hot | -7.08 dB (-7.00) | -0.11 dB | 1.44 ns |
+| ss_cold | -5.83 dB (-4.65) | -0.16 dB | 1.42 ns |
+| ff_cold | -3.10 dB (-2.24) | 0.02 dB | 1.59 ns |
 
-The spread over the corners is 4.9 dB, against 10.2 dB in the first cut. With a -15 dBm carrier at ss_hot
-the two banks' samples differ by up to 7.85 mV (compress, bank_difference_mv), which is not fixed yet.
-
-### On the extracted array
-
-The drawn array (see Layout) was simulated in the chain's benches by a `.ci/run` on a clean clone of commit
-ff34bbf, with the array extracted and the other blocks as schematics. That run was stopped after the
-trim bench, because it had already shown the crosstalk row missed at the slow corners, and the chain's
-configuration went back to the schematic. Its figures:
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| qpsk sign errors (16 symbols) | 0 | 0 | 0 | 0 | 0 |
-| power | at most 16 mW | 15.23 mW | | | |
-| conversion gain (qpsk) | | -2.43 dB | -8.71 dB | -7.04 dB | -2.05 dB |
-| reject_3g2 | at least 20 dB | 33.39 dB | 11.56 dB | 11.98 dB | 30.99 dB |
-| reject_2g6 | at least 20 dB | 12.25 dB (12.08 to 12.62 in 5 samples) | 7.92 dB | 11.93 dB | 24.65 dB |
-| xtalk after trim | at most -18 dB | -33.51 dB (-25.53 to -34.97 in the first 2 samples) | -12.38 dB | -16.24 dB | -42.79 dB |
-| xtalk at code 16 | reported | -19.60 dB | -18.56 dB | -35.91 dB | -40.08 dB |
-| output offset | reported | 6.36 mV | 12.76 mV | 13.70 mV | 3.12 mV |
-
-The arriving bank joins the array input after its first window has opened at the slow corners, later than
-on the schematic, because the drawn select and bank lines are heavier (doc/notes/sequencer-drawn-lines.md).
-That costs the rejection and, with the trim code found at 1.2 V and 27 C, the crosstalk at ss_hot and
-ss_cold. The array's own configuration (signoff/tomquad_array.toml) simulates the extracted array in every
-`.ci/run`. A `signoff run` of it on the same array and sequencer, before the commit, gave DRC and LVS clean,
-reject_3g2_extracted at 33.32 dB at tt, 11.56 dB at ss_hot, 11.99 dB at ss_cold and 30.96 dB at ff_cold
-(open), and the planted fault read 17.80 dB at tt and 7.24 dB at ss_hot, so it was caught at tt. signoff counts a fault only on a row that passes without it, so the fault stands in
-signoff/pending until the row passes at every corner.
+The spread over the corners is 4.0 dB, against 10.2 dB in the first cut. With a -15 dBm carrier at ss_hot
+the two banks' samples differ by up to 5.18 mV (compress, bank_difference_mv), which is not fixed yet.
 
 ### Gain stage by stage
 
@@ -140,7 +120,9 @@ Gm's loading by C_p and its own r_out.
 The array stage holds the whole shortfall: k_p is near 0.28 with C_p = 0.97 pF on each array input, against
 0.75 with the 0.12 pF that the plan assumed. The transient gains here come from the largest difference of
 strobed samples two frames apart, which reads 0.5 dB above the qpsk bench's mean at tt (-2.08 dB) and
-0.1 dB below it at ss_cold (-4.65 dB).
+0.1 dB below it at ss_cold (-4.65 dB). On the extracted array the noise bench's transient at tt gives -3.5 dB to
+XIP - XIN and -4.1 dB to OIP - OIN per available volt (.ci/run on 0489928), 2.5 dB under the schematic,
+because the drawn input wiring adds to C_p.
 
 ## Layout
 
@@ -156,41 +138,37 @@ signoff/tomquad_array.toml judges the drawn array: zero DRC errors in the kit's 
 of its 200 MOS and 68 MIM (the dummies dropped), and the 3.2 GHz row on the extracted array, with the
 other blocks as schematics. The sign-off gives an area of 306,400 um2 (575 x 533 um) and 5652 fF of
 wiring. `make extracted` joins the fingers that Magic extracts one by one
-(doc/notes/extracted-array-fingers.md), and signoff/tomquad_array.toml simulates that netlist in place of the
-schematic.
+(doc/notes/extracted-array-fingers.md), and both configurations simulate that netlist in place of the
+schematic. signoff's tables say "on the schematic" for the chain's rows, because the other blocks are
+schematics; the run folders of the .ci/run on 0489928 hold the extracted array (2426 capacitors of the
+extraction, and none of the schematic's estimated wire loads).
 
 ## Bench times and CI
 
 | Bench | Kind | Simulated | What it prints | Wall minutes a run |
 |---|---|---|---|---|
-| qpsk | deck | 200 ns | sign errors, symbols, decoded symbols, power, offset, operating points, gains, I/Q imbalance, strobe timing, handover gaps | 25.5 at tt, 19.1 to 34.0 elsewhere (a) |
-| tones | deck | 130 ns | 2.6 and 3.2 GHz rejection, gain, crosstalk at code 16 | 16.8 at tt, 12.8 to 22.7 elsewhere, 14.1 to 16.8 a sample (a) |
-| trim | command | search, then 90 ns | code found at 1.2 V and 27 C, crosstalk at that code and at code 16, the drawn parameters of both decks | 23.0 to 24.5 at the corners, 18.1 to 20.8 a sample (a) |
-| sense | deck | 50 ns | turn of I + jQ for a quarter-period advance of the carrier | 4.2 (b) |
-| compress | deck | 70 ns | gain at -40 and -15 dBm, bank-to-bank difference | 4.1 at ss_hot (b) |
-| noise | deck | .noise and 34 ns | each noise term, the gains used and the estimated noise figure | 5.0 (b) |
+| qpsk | deck | 200 ns | sign errors, symbols, decoded symbols, power, offset, operating points, gains, I/Q imbalance, strobe timing, handover gaps | 41.9 at tt, 39.7 to 53.3 elsewhere |
+| tones | deck | 130 ns | 2.6 and 3.2 GHz rejection, gain, crosstalk at code 16 | 27.5 at tt, 26.1 to 36.5 elsewhere, 22.1 to 30.0 a sample |
+| trim | command | search, then 90 ns | code found at 1.2 V and 27 C, crosstalk at that code and at code 16, the drawn parameters of both decks | 23.5 to 32.4 at the corners, 17.9 to 23.8 a sample |
+| sense | deck | 50 ns | turn of I + jQ for a quarter-period advance of the carrier | 5.6 |
+| compress | deck | 70 ns | gain at -40 and -15 dBm, bank-to-bank difference | 6.7 at ss_hot |
+| noise | deck | .noise and 34 ns | each noise term, the gains used and the estimated noise figure | 6.7 |
 | cmfb | deck | .ac | CMFB phase margin over every unity crossing, loop gain at DC | under 0.1 |
-| tones of signoff/tomquad_array.toml | deck | 90 ns | 3.2 GHz rejection, gain, crosstalk at code 16 | 14.3 at tt, 11.5 to 17.5 elsewhere (c) |
+| tones of signoff/tomquad_array.toml | deck | 90 ns | 3.2 GHz rejection, gain, crosstalk at code 16 | 20.7 at tt, 19.2 to 25.3 elsewhere |
 
-(a) From the `.ci/run` on ff34bbf, on this machine with the array extracted and eight runs sharing eight
-cores, which was stopped after 55 minutes, during the trim bench's samples. (b) From the `.ci/run` on
-9d29b5b on the faster machine of the earlier cuts, with the array's schematic; that whole run took 52.0
-minutes there. (c) From a `signoff run` of signoff/tomquad_array.toml before commit 1609285, with two of its
-runs and five others sharing the cores.
+Every time here comes from the `.ci/run` on a clean clone of 0489928 on this machine, with the array
+extracted. That run took 97.0 minutes in all. It shared the eight cores with two to four other simulations
+for its first 80 minutes, besides its own twelve to sixteen, so its times overstate those of a run alone.
+The chain's configuration took 91.3 minutes for its rows and 5.3 for its fault (swap_p90_p270, the sense
+bench at tt), and the array's configuration 25.5 minutes for its rows and 26.4 for its fault
+(long_phase_line, four tones runs after `make extracted`), at the same time as the chain's.
 
-This machine is slower than the one that ran the earlier cuts: benches/chain.sp (40 ns at tt, the second cut
-on the schematic) took 237 s alone here against 178 s there, where the first cut's chain deck had taken
-17.8 s a chain-ns. Scaled, this machine runs that first-cut deck at about 23.6 s a chain-ns, so it is slower
-than the slowest machine of this kind (20 s a chain-ns), and a run here overstates the time there by about
-18 %. On the extracted array the same deck took 290 s with other runs sharing the machine.
-
-`.ci/run` now starts both configurations at once, so that the array's eight tones runs fill the cores that
-the chain's last long runs leave idle. With the chain on the schematic, the run on
-9d29b5b scaled to this machine (52.0 x 237 / 178 = 69 minutes) and the array's eight tones runs of about
-15 minutes each on the spare cores, the whole `.ci/run` should take about 80 minutes here, or about 68 on a
-machine at 20 s a chain-ns. This is an estimate; the `.ci/run` on 2b03dcd had not finished when this was
-written. Every chain bench sets its `minutes` with margin for
-this machine and for twelve runs sharing eight cores.
+benches/chain.sp (40 ns at tt, the chain with the array's schematic) took 250 s here with four other runs
+sharing the machine, against 237 s alone last time here and 178 s on the machine of the earlier cuts, where
+the first cut's chain deck took 17.8 s a chain-ns. Scaled, this machine runs that first-cut deck at about
+23.7 s a chain-ns, slower than the slowest machine of this kind (20 s a chain-ns), so the 97.0 minutes here
+correspond to about 97.0 x 20 / 23.7 = 82 minutes there, within the 90 minutes. Every chain bench sets its
+`minutes` with margin for this machine and for twelve runs sharing eight cores.
 
 ## Tools
 
@@ -203,7 +181,7 @@ every failing item is on the open list in signoff/pending, which CI prints.
 ## Use
 
 ```
-make extracted   # draws the array (make layout) and writes the netlist that signoff/tomquad_array.toml uses
+make extracted   # draws the array (make layout) and writes the netlist that both configurations simulate
 make qpsk        # QPSK burst on transistors at typical, prints the sent and decoded symbols
 make test        # tests of the measurement, stimulus, trim and extraction scripts
 make signoff     # the sign-off of signoff/tomquad.toml, as CI runs it
@@ -246,22 +224,20 @@ used by any row, so CI does not run them.
 | STRB | out | 200 MHz sample strobe, the next stage samples on its rising edge |
 | MON_HI, MON_LO | out | CK duty above or below the dead zone |
 
-The outputs are valid around the rising edge of STRB. From the qpsk runs, the I outputs have had 1.44 to
-1.49 ns to settle at that edge and hold for 0.85 to 0.92 ns after it, and the Q outputs have had 1.14 to
-1.18 ns to settle, over the four corners.
+The outputs are valid around the rising edge of STRB, which a latch releases at the P270 edge, so it
+comes every 5 ns exactly. From the qpsk runs of the .ci/run on 0489928, the I outputs have had 2.10 to
+2.14 ns to settle at that edge and hold for 0.47 to 0.64 ns after it, and the Q outputs have had 1.79 to
+1.82 ns to settle, over the four corners.
 
 ## Known gaps
 
-The chain's rows run on the array's schematic, not yet on the extracted array, because there the crosstalk
-after trim misses its row at ss_hot and ss_cold (see Results and the chain_extracted item in signoff/pending).
 Besides the open rows, these targets of the block plan are not met and are not rows of the specification:
 the array input carried C_p = 0.96 to 0.98 pF against the 0.5 pF budget on the schematic (array bench),
 and the drawn array adds about 0.11 pF of input wiring to that, which costs conversion gain and most of the
-noise figure; the arriving bank joins the array input after its first window has opened at ss_hot, and the
-strobe comes about 0.35 ns early on alternate frames there (doc/notes/sequencer-drawn-lines.md); the two banks
-differ by up to 7.85 mV with a -15 dBm carrier at ss_hot (compress); the Gm's r_out C_u is near 1.1 ns against
-2 ns and its load-to-tail imbalance reaches 3.7 % at ss_cold against 0.5 % (gm bench); the phase edges reach
-44 ps at the slow corners against 20 to 40 ps (phasegen bench). Their notes are in doc/notes/.
+noise figure; the two banks differed by up to 7.85 mV with a -15 dBm carrier at ss_hot on the schematic
+(compress); the Gm's r_out C_u is near 1.1 ns against 2 ns and its load-to-tail imbalance reaches 3.7 % at
+ss_cold against 0.5 % (gm bench); the phase edges reach 44 ps at the slow corners against 20 to 40 ps
+(phasegen bench). Their notes are in doc/notes/.
 
 ## Layout of the repository
 

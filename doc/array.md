@@ -103,11 +103,11 @@ lagging counter of the pair (P180's), and those of the Q banks from P270's. Both
 finished their fourth window, and P0's BANK_A returns 0.625 ns after RST ends. The reset release is retimed
 so that the leading counter (P0, P90) always steps first after reset, whatever the release time.
 
-Every handover is break-before-make. BANK_A and BANK_B of a path come from a non-overlapping pair, each bank's
-PARK line is the other bank's non-overlapped line, so a bank is off the input before its plates are parked,
-and EV and RST start at least 100 ps after the pair's BANK switches open. The qpsk and array benches check a
-gap of at least 50 ps between every BANK line and its own PARK line, and between every BANK line and its
-pair's EV and RST, at ss_cold and ff_cold.
+Every handover is break-before-make. Each bank's PARK line is the other bank's BANK line, so a bank must be
+off the input before its plates are parked. The leaving bank's line falls two gates after its own phase's
+falling edge, from a latch that held the counter's next state through the opposite window, while the
+arriving bank's line waits for the counter flop as well, so the flop's delay is the gap. EV and RST start at
+least 65 ps after the pair's BANK switches open. The qpsk and sequencer benches print these gaps.
 
 In state k the selected unit's switched plate is on its bank's BP, and the PHASE switch grounds BP during the
 window, so only that unit takes the current. The other three units of the bank have floating switched plates
@@ -126,9 +126,10 @@ differential and common mode apart.
 
 ## Sequencer interface
 
-The select lines drive NMOS only, so their PMOS complements go. The bank lines come from each counter's
-last bit (BANK_A from the complement of Q3, BANK_B from Q3) through a non-overlapping pair of drivers. EV and
-RST keep the first cut's decode but take it from P180's and P270's counters, delayed by at least 100 ps. The
+The select lines drive NMOS only, so their PMOS complements go. The bank lines follow each counter's
+last bit (BANK_A the complement of Q3, BANK_B Q3), but the leaving edge is taken from the own phase through
+a latch that holds the next value of Q3 (cells/tomquad_sequencer.sp), so it does not wait for the flop. EV and
+RST keep the first cut's decode but take it from P180's and P270's counters, gated by the pair's bank lines. The
 sequencer keeps EVIA, EVIB, EVQA and EVQB as nets, since the benches read the readout timing from them.
 
 | Signal | Lines | Load a line |
@@ -181,7 +182,7 @@ the source rises with it, which lowers F_gm, and the tails' noise stays common m
 ## As built
 
 The cell follows this plan with 200 MOS, 64 units and four coupling capacitors (cells/tomquad_array.sp), and
-the sequencer has 396 devices. Three things were added while it was built. VREF comes from an NMOS
+the sequencer had 396 devices (434 since its bank lines are released by the phase edges). Three things were added while it was built. VREF comes from an NMOS
 follower biased from VBN, with 20 pF of cap_cmim, which sits in the bias cell (tomquad_vref in
 cells/tomquad_bias.sp) so that the drawn array holds only NMOS and MIM. Eight 2 um NMOS hold the array inputs and SHARE
 at VREF while the chip is in reset, so the coupling capacitors start charged to the drain level
@@ -200,8 +201,10 @@ with estimated wire loads, Gm drain at VDD/2) gave:
 
 The series path and the residue meet their targets. C_p is about twice the 0.5 pF budget, so k_p is near 0.28
 and the conversion gain is about 5 dB under what the budget allowed (doc/notes/array-input-capacitance.md).
-The handover gaps in the sequencer bench are at least 143 ps (BANK to its PARK) and 181 ps (EV after the
-pair's BANK opens) at ff_cold, and 327 and 414 ps at ss_cold.
+The handover gaps in the sequencer bench were at least 143 ps (BANK to its PARK) and 181 ps (EV after the
+pair's BANK opens) at ff_cold with the first bank line drivers. With the bank lines released by the phase
+edges they are at least 66 ps and 69 ps at ff_cold (sequencer bench, schematic, signoff sim after commit
+0489928).
 
 ## Layout
 

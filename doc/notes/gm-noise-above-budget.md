@@ -111,3 +111,7 @@ because the array input carries C_p = 0.97 pF against the 0.12 pF that the first
 (doc/notes/array-input-capacitance.md), so k_p is near 0.28. Even noiseless, a follower's kT/C on 2 pF would
 leave f_buf near 70 at this gain. The row therefore needs the conversion gain back, which means a smaller
 array input capacitance, before the follower or the Gm is worth more work. The row stays open.
+
+On the extracted array (.ci/run on 0489928) the chain's gain from the source EMF is -9.5 dB to XIP - XIN and
+-10.1 dB to OIP - OIN, so f_ktc rises to 74 and f_buf to 368, and the estimate reads 26.71 dB with the same
+f_term and f_gm. The drawn input wiring adds to C_p, which is the same cause as above.

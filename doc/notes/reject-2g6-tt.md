@@ -77,3 +77,72 @@ has left. Both need a change of the array's topology.
 The .ci/run on ff34bbf (extracted array, sequencer as built) gave 12.25 dB at tt, 12.08 to 12.62 dB over
 the five samples, 7.92 dB at ss_hot, 11.93 dB at ss_cold and 24.65 dB at ff_cold. The slow corners lost
 most, because the drawn lines make the bank arrival later there (doc/notes/sequencer-drawn-lines.md).
+
+## Bank lines released by the phase edges
+
+With the bank lines released by the phase edges (doc/notes/reject-3g2-slow.md, commit 0489928) the handover
+at tt moved to where the attempts above found the best figures: the leaving bank goes 158 to 179 ps after
+its own last window, and the arriving bank joins 327 to 424 ps before its own first window. The 2.6 GHz row
+did not follow. Tones bench, schematic array, --samples 0, signoff sim runs in /tmp/s11 (rej_2g6 and rej_3g2
+in dB):
+
+| Attempt | Change | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 7 | bank lines released by the phase edges | 12.62 / 32.44 | 20.38 / 29.80 | 23.88 / 27.79 | 10.88 / 34.43 |
+| 8 | attempt 7 with the strobe passed by a latch at the P270 edge (committed) | 12.80 / 32.46 | not run | not run | 10.92 / 34.60 |
+| 9 | attempt 8 with the arrival passed by a latch at the quadrature edge, 145 to 161 ps before the own window at tt | 13.15 / 33.03 | 23.53 / 31.12 | not run | 11.08 / 34.45 |
+
+So at tt the figure stays near 12.7 dB whether the leaving edge comes at 160 or 400 ps and the arrival at
+20 or 420 ps before the window, and ff_cold, which gave 23.49 dB with the old sequencer, now gives 10.9 dB.
+The leak of the fast corners therefore does not follow the handover timing, and the explanation above,
+which rested on the attempts' tt figures, does not hold for this sequencer. Attempt 9 put the arrival
+within 69 ps of the window at ss_hot (and 11 ps inside it for one bank), so it was not kept for the
+extracted array. The row stays open at 12.62 dB at tt and 10.88 dB at ff_cold.
+
+## Where the leak of the fast corners sits
+
+We probed copies of the tones deck (schematic, sequencer of commit 0489928) with 0 V sources in series
+with every BANK, PHASE and EV switch and with the coupling capacitors, on a stimulus of fc and the four
+2.6 GHz phases, and took each window's unit charge of 2.6 GHz response (0 minus 180 and 90 minus 270
+degrees, P side minus N side), each window turned by its 90 degrees so that equal weights read alike:
+
+| Corner | Bank | w0 | w1 | w2 | w3 |
+|---|---|---|---|---|---|
+| tt | P0 B | 14.4 fC at 4 deg | 17.2 fC at 4 deg | 18.0 fC at 5 deg | 19.5 fC at -12 deg |
+| tt | P180 B | 18.8 fC at 10 deg | 17.4 fC at 7 deg | 18.7 fC at 5 deg | 17.6 fC at -24 deg |
+| ff_cold | P0 B | 17.5 fC at 1 deg | 19.0 fC at 3 deg | 18.6 fC at 3 deg | 20.4 fC at -7 deg |
+| ff_cold | P180 B | 19.9 fC at 14 deg | 18.8 fC at 3 deg | 18.6 fC at 4 deg | 22.3 fC at -19 deg |
+
+Two terms weigh one window of a bank unlike the other three. The first is select overlap. Units 3 and 4
+take Q2 and Q0 straight from the flops while units 6 and 7 go through a NOR and an inverter, so at some
+steps the next select rises 118 to 148 ps before the last one falls at tt (81 to 103 ps at ff_cold), and two
+switched plates are joined through the floating BP. With every select an exact decode, windows 1 to 3 of
+P0 agreed within 2 %. The second term is the handover itself. The leading path (P0, P90) changes banks
+inside the lagging path's last window, and the lagging path changes banks inside the leading path's first
+window. The arriving bank brings 0.15 to 0.2 pF at VREF (its top node, the floating plates' parasitics
+and the BANK channel) onto an input that carries the other path's integrating charge and a 2.6 GHz swing of
+21 to 34 mV, and the leaving bank keeps a point sample of it. P0's first window loses 22 % of its unit
+charge and P180's last window 15 %. These are point samples of an RF voltage, so their phase moves by
+0.94 degrees per ps of handover time. At tt and ff_cold the P0 and P180 terms come within 7 to 15 degrees
+of adding in the I output (19 to 25 fC against 90 to 100 fC wanted), and at ss_cold they are 103 degrees
+apart and half as large (6.3 fC against 113 fC). That is why the figure no longer follows the handover
+time, and why no gate delay holds it over the corners.
+
+The Gm and the coupling capacitors were ruled out (the charge through C_c is even within 2 % in every
+window at tt), as was the EV start after the lagging bank leaves (under 0.7 fC passes a BANK switch later
+than 100 ps after its line falls), and every window in a frame has the same start within 0.2 ps and the
+same width within 0.4 ps.
+
+Attempt 10 made every select an exact two-bit decode with 4/2 um NORs, the complements from small
+inverters on Q so that the next select cannot rise before the last one falls. It gave 13.79 dB at tt and
+an estimated 13.99 dB at ff_cold, but 13.72 dB at ss_hot (rej_3g2 21.85 dB), because the extra gates on Q3
+and N3 delayed every arrival by 37 to 58 ps there. It was not kept.
+
+## Next
+
+The handover term needs the handover out of the other path's windows, which is a change of the array's
+topology: a BANK switch closed only during its own path's windows, with its own PARK line for each bank
+(so far PARK is the other bank's BANK line), or unit selection on the top plate, so that each unit's
+parasitic is sampled at the end of its own window. Both need the one review that an architecture change
+gets, and the per-window BANK lines would cost about 0.5 mW by estimate. The exact select decode should
+come with it, with the bank lines on their own copies of Q3 and N3.

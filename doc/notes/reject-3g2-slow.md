@@ -64,3 +64,27 @@ the handover comes later still at the slow corners. The .ci/run on ff34bbf (extr
 above) gave 11.56 dB at ss_hot, 11.98 dB at ss_cold, 33.39 dB at tt and 30.99 dB at ff_cold. A fourth
 attempt, stronger flops and select drivers, is in doc/notes/sequencer-drawn-lines.md: it gave 18.55 dB at
 ss_hot but 12.56 dB at ff_cold and 16.60 mW, and was taken back.
+
+## Fix: bank lines released by the phase edges
+
+The bank lines are now decided one state ahead and released by the phase edges (cells/tomquad_sequencer.sp,
+commit 0489928). Two latches open during a path's own window hold the value that the counter's last bit takes
+at the next step, so the leaving bank's line falls two gates after the own phase's falling edge, with no flop
+in the way. The arriving bank's line waits for the counter flop itself, and that flop's delay is the gap
+before the leaving bank's plates are parked. The readout decode and its NBANK gating are unchanged.
+
+The sequencer bench (schematic, runs in /tmp/s11) gives the handover against the windows:
+
+| Corner | Leaving edge after the own last window | Arrival before the own next window |
+|---|---|---|
+| tt, as built before | 288 to 414 ps | 21 to 170 ps |
+| tt, phase-edge release | 158 to 179 ps | 327 to 424 ps |
+| ss_hot, as built before | 440 to 642 ps | 76 to 313 ps late |
+| ss_hot, phase-edge release | 243 to 277 ps | 162 to 318 ps |
+
+The 3.2 GHz row is now met with margin at every corner (tones bench, --samples 0, signoff sim before the
+commit): 32.44 dB at tt, 29.80 dB at ss_hot, 27.79 dB at ss_cold and 34.43 dB at ff_cold on the schematic
+array, and 32.08, 23.70, 24.68 and 33.58 dB on the extracted array (signoff/tomquad_array.toml's tones
+bench, with the strobe latch below). The strobe is now passed by a latch at the P270 edge, so its two rising
+edges in a frame come through the same devices; it had been 219 ps early on alternate frames at tt. That
+latch alone left the rejection where it was (12.80 and 32.46 dB at tt against 12.62 and 32.44 dB).

@@ -45,9 +45,15 @@ handover, not the clock duty, sets the quadrature error, so the code moves it th
 stopped there, and the chain's configuration went back to the schematic with its estimated wire loads,
 while signoff/tomquad_array.toml keeps the extracted array in every .ci/run.
 
-## Next
+## Fix
 
-The handover needs an arrival that does not wait for the counter's slower edge at any corner: a bank line
-decided one state ahead and released by the phase edge itself, flops with equal rise and fall delays for
-the bank lines and the strobe, or the separate PARK line per bank that doc/notes/reject-2g6-tt.md proposes,
-which would let the gap shrink.
+The bank lines are now released by the phase edges (doc/notes/reject-3g2-slow.md): the leaving bank's line
+falls two gates after the own phase's falling edge, and the arriving bank waits only for the counter flop,
+an OAI gate and the driver. The strobe is passed by a latch at the P270 edge, so it no longer moves with the
+flop's rise and fall. The select lines are unchanged. On the extracted array, signoff/tomquad_array.toml's
+tones bench gave 32.08 dB at tt, 23.70 dB at ss_hot, 24.68 dB at ss_cold and 33.58 dB at ff_cold (signoff sim
+before commit 0489928), and the chain's configuration now runs on the extracted array too.
+
+In the chain on the extracted array (signoff sim of signoff/tomquad.toml before the same commit, --samples 0),
+qpsk at tt gave 0 sign errors and 15.45 mW, and the crosstalk after trim read -38.27 dB at tt, -20.05 dB at
+ss_hot and -17.99 dB at ss_cold, which misses the -18 dB row by 0.01 dB (doc/notes/xtalk-trim-cold.md).
