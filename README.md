@@ -75,7 +75,10 @@ symmetric, while the corner runs have no mismatch), crosstalk before trim -20.45
 worst over the samples), and after trim -17.99 dB at worst (ss_cold) against the -25 dB stretch goal, which
 is met at tt, ff_cold and in four of the five samples. The code is found at 1.2 V and 27 C and the chain then
 runs at the corner's own supply and temperature; at ss_cold code 20 reads -17.99 dB where code 16 reads
--30.29 dB (doc/notes/xtalk-trim-cold.md). Every open row stands in signoff/pending with its figure, and each
+-30.29 dB (doc/notes/xtalk-trim-cold.md). The drift comes from the drawn select lines: with select
+drivers twice as wide a trim run gave -25.50 dB at ss_cold and -31.75 dB at ss_hot, but that change lost
+2.6 GHz rejection at the slow corners (11.12 dB at ss_cold), has not been through a whole .ci/run and is
+not committed. Every open row stands in signoff/pending with its figure, and each
 has a note in doc/notes/. signoff/tomquad_array.toml ends in SIGNOFF PASS: DRC and LVS clean, the row met at
 every corner, and its planted fault caught (12.02 dB at ss_hot, three corners of four under the row).
 

@@ -17,7 +17,35 @@ and 1.08 V and -40 C the quadrature at the slow corner therefore moves by about 
 array's heavier lines made larger than on the schematic. The handover fix took the row from -16.24 to
 -17.99 dB, 0.01 dB short of the -18 dB row. The row stays open in signoff/pending with that figure.
 
-Not yet tried: measuring which part of the quadrature error moves with temperature and supply (the duty
-adjuster's ramps against the next inverter's threshold, or the I and Q paths' unequal select and bank line
-loads on the drawn array, 46 to 75 fF and 158 to 181 fF), and a duty adjuster whose step holds over
-temperature.
+## Cause and attempts
+
+The same sequencer on the schematic array gives -23.44 dB after trim at ss_cold, with -21.34 dB at code 16
+(trim, --samples 0, signoff sim in /tmp/s11), so the drift comes from the drawn array, not from the duty
+adjuster. The select lines there carry 46 to 75 fF of wire besides their 60 fF of gates, and at the slow
+corners their NOR drivers (4/2 um) are slow. We read the drift as the select edges, which differ from
+line to line, moving the windows' weights of the I and Q paths apart, and attempt 3 supports that reading. All runs below are signoff sim of the trim bench with
+--samples 0 on the extracted array, in /tmp/s11:
+
+| Attempt | Change in cells/tomquad_sequencer.sp | ss_cold after trim (code 16) | ss_hot after trim (code 16) | Committed |
+|---|---|---|---|---|
+| 1 | bank lines released by the phase edges | -17.99 dB (-30.29) | -20.05 dB (-30.37) | yes, 0489928 |
+| 2 | attempt 1 with every select an exact two-bit decode, and a copy of the last flop for the bank lines (554 MOS) | -19.07 dB (-29.77) | -20.83 dB (-29.52) | no |
+| 3 | attempt 1 with the select NORs and inverters twice as wide (8/4 um, 12/6 um) | -25.50 dB (-20.24) | -31.75 dB (-19.59) | no |
+
+Attempt 3 meets the row at both slow corners, and the crosstalk at code 16 now looks like that of tt
+(-20.45 dB), so the trim corrects it again. It costs rejection, though. Its other runs (signoff sim,
+--samples 0, extracted array, in /tmp/s11) against the .ci/run on 0489928:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| crosstalk after trim | -31.69 dB (-38.27) | -31.75 dB (-20.05) | -25.50 dB (-17.99) | -44.02 dB (-41.82) |
+| rej_2g6 | 14.58 dB (15.47) | 14.99 dB (19.48) | 11.12 dB (17.35) | 12.06 dB (11.77) |
+| rej_3g2 | 34.97 dB (32.18) | 25.37 dB (23.70) | 21.10 dB (24.42) | 35.06 dB (33.52) |
+| reject_3g2_extracted (array configuration) | | 25.28 dB (23.70) | | |
+
+qpsk at tt gave 0 sign errors and 15.54 mW (15.45 mW). So the wider select drivers trade the 2.6 GHz
+rejection at the slow corners, and 3.3 dB of the 3.2 GHz margin at ss_cold, for the crosstalk. It was
+found after the last whole .ci/run and is not committed; whether to take it, or to take it with the
+handover change of doc/notes/reject-2g6-tt.md, needs a whole run.
+
+Not yet run with attempt 3: the mismatch samples, compress, noise, sense, cmfb and both faults.
