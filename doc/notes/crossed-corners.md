@@ -19,3 +19,13 @@ the same order of duty as at the locked corners. Two block targets are missed, a
 corners: the phase edges reach 44 ps against 20 to 40 ps with slow transistors and fast passives, and C_p
 stays near 0.97 pF. VREF follows the passives by about 20 mV either way, which moves only the array's level.
 Nothing failed, so no crossing was added as a row.
+
+## Sequencer with the bank lines released by the phase edges
+
+The sequencer bench was rerun at the five crossings with the sequencer of commit 0489928 (`signoff sim
+tests/cases/crossed.toml sequencer --corner ...`, schematic). It works at every crossing: the park gap is
+66 ps at least (ff_cold_slow_passives) and EV starts at least 68 ps after the lagging bank leaves, the strobe
+rises at least 344 ps before a reset, and in the two crossings that were also probed against the windows
+(ff_hot_low and ss_hot_fast_passives) each bank hands over once a frame, the arriving bank joins 121 to
+384 ps before its own first window, and the strobe comes every 5.000 ns. The dynamic latch nodes hold their
+level through the opposite window at 105 C. Nothing failed, so no crossing was added as a row.
