@@ -237,8 +237,8 @@ comes every 5 ns exactly. From the qpsk runs of the .ci/run on 0489928, the I ou
 Besides the open rows, these targets of the block plan are not met and are not rows of the specification:
 the array input carried C_p = 0.96 to 0.98 pF against the 0.5 pF budget on the schematic (array bench),
 and the drawn array adds about 0.11 pF of input wiring to that, which costs conversion gain and most of the
-noise figure; the two banks differed by up to 7.85 mV with a -15 dBm carrier at ss_hot on the schematic
-(compress); the Gm's r_out C_u is near 1.1 ns against 2 ns and its load-to-tail imbalance reaches 3.7 % at
+noise figure; the two banks differ by up to 5.18 mV with a -15 dBm carrier at ss_hot (compress, .ci/run on
+0489928); the Gm's r_out C_u is near 1.1 ns against 2 ns and its load-to-tail imbalance reaches 3.7 % at
 ss_cold against 0.5 % (gm bench); the phase edges reach 44 ps at the slow corners against 20 to 40 ps
 (phasegen bench). Their notes are in doc/notes/.
 
