@@ -14,7 +14,7 @@ test:
 	$(TCLSH) tests/run.tcl
 
 # QPSK burst on transistors at typical, prints its figures and the sent and decoded symbols
-qpsk:
+qpsk: extracted
 	signoff sim $(CONFIG) qpsk --corner tt
 	grep -E '^(sent|decoded):' build/signoff/tomquad.sim.qpsk/spec/qpsk/tt/post.log
 

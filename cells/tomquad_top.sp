@@ -18,16 +18,14 @@ XSEQ P0 P90 P180 P270 RSTQ
 + SEL90_0 SEL90_1 SEL90_2 SEL90_3 SEL90_4 SEL90_5 SEL90_6 SEL90_7
 + SEL180_0 SEL180_1 SEL180_2 SEL180_3 SEL180_4 SEL180_5 SEL180_6 SEL180_7
 + SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
-+ BANK0_A BANK0_B BANK90_A BANK90_B BANK180_A BANK180_B BANK270_A BANK270_B
-+ EVIA EVIB EVQA EVQB RSTIA RSTIB RSTQA RSTQB STRB VDD VSS tomquad_sequencer
++ EVIA EVIB EVQA EVQB CLEARI CLEARQ STRB VDD VSS tomquad_sequencer
 
 XARRAY IOP ION IQP IQN P0 P90 P180 P270
 + SEL0_0 SEL0_1 SEL0_2 SEL0_3 SEL0_4 SEL0_5 SEL0_6 SEL0_7
 + SEL90_0 SEL90_1 SEL90_2 SEL90_3 SEL90_4 SEL90_5 SEL90_6 SEL90_7
 + SEL180_0 SEL180_1 SEL180_2 SEL180_3 SEL180_4 SEL180_5 SEL180_6 SEL180_7
 + SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270_6 SEL270_7
-+ BANK0_A BANK0_B BANK90_A BANK90_B BANK180_A BANK180_B BANK270_A BANK270_B
-+ EVIA EVIB EVQA EVQB RSTIA RSTIB RSTQA RSTQB
++ EVIA EVIB EVQA EVQB CLEARI CLEARQ
 + XIP XIN XQP XQN RSTQ VREF VSS tomquad_array
 
 XBUF XIP XIN XQP XQN OIP OIN OQP OQN VBN VDD VSS tomquad_buffer

@@ -504,21 +504,27 @@ proc measure::ReadLines {path what} {
 }
 
 # Segments, kept values and every fitting sample of one chain bench run, for the post scripts
-proc measure::bench_run {name} {
+# (all: {i q} of every fitting sample; timed: {time i q}; wave: the columns named in extra as well)
+proc measure::bench_run {name {extra {}}} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
     variable home
+    variable columns
     set schedulePath [file join [file dirname $home] stim $name.sched]
     set segments [read_schedule $schedulePath]
-    set wave [read_wave [file join $::env(SIGNOFF_DIR) wave.txt]]
+    set wave [read_wave [file join $::env(SIGNOFF_DIR) wave.txt] [concat $columns $extra]]
     set samples [sample_spans $wave [strobe_samples $wave]]
     set values [assign $samples $segments least]
     set all [dict create]
+    set timed [dict create]
     foreach segment $segments {
-        dict set all [dict get $segment label] [lmap sample [fitting $samples $segment] {lrange $sample 1 2}]
+        set label [dict get $segment label]
+        set found [fitting $samples $segment]
+        dict set all $label [lmap sample $found {lrange $sample 1 2}]
+        dict set timed $label [lmap sample $found {lrange $sample 0 2}]
     }
-    return [dict create segments $segments values $values all $all margin $least]
+    return [dict create segments $segments values $values all $all timed $timed margin $least wave $wave]
 }
 
 proc measure::Value {values label} {
@@ -526,4 +532,148 @@ proc measure::Value {values label} {
         error "no value for segment $label"
     }
     return [dict get $values $label]
+}
+
+# Timing of the array's control lines
+
+# Widths of the complete high pulses that rise after start, as {least largest}
+proc measure::pulse_widths {times values name {start 0.0}} {
+    set widths {}
+    foreach pulse [pulses $times $values $name] {
+        lassign $pulse rise fall
+        if {$rise >= $start} {
+            lappend widths [expr {$fall - $rise}]
+        }
+    }
+    if {![llength $widths]} {
+        error "$name has no complete pulse after [Nanoseconds $start] ns"
+    }
+    return [list [tcl::mathfunc::min {*}$widths] [tcl::mathfunc::max {*}$widths]]
+}
+
+# Least gap from each edge in fromEdges to the edge of toEdges nearest to it, which must lie within
+# bound either side and after it. Pairing by the nearest edge keeps an edge of the next frame from
+# standing in for a late one, which would read as a long gap where the real one is negative.
+proc measure::least_gap {fromEdges toEdges bound name} {
+    if {![llength $fromEdges]} {
+        error "$name: no edge to measure from"
+    }
+    set least Inf
+    foreach from $fromEdges {
+        set nearest {}
+        foreach to $toEdges {
+            set gap [expr {$to - $from}]
+            if {abs($gap) <= $bound && ($nearest eq "" || abs($gap) < abs($nearest))} {
+                set nearest $gap
+            }
+        }
+        if {$nearest eq ""} {
+            error "$name: no edge within [Nanoseconds $bound] ns of the edge at [Nanoseconds $from] ns"
+        }
+        if {$nearest < 0} {
+            error "$name: negative gap of [Nanoseconds $nearest] ns at [Nanoseconds $from] ns"
+        }
+        set least [expr {min($least, $nearest)}]
+    }
+    return $least
+}
+
+# Starts of the windows (rises of phase) that fall inside a high pulse of select, after start
+proc measure::selected_windows {times phase select name {start 0.0}} {
+    set windows [pulses $times $phase $name]
+    set starts {}
+    foreach chosen [pulses $times $select $name] {
+        lassign $chosen on off
+        foreach window $windows {
+            set rise [lindex $window 0]
+            if {$rise >= $start && $rise > $on && $rise < $off} {
+                lappend starts $rise
+            }
+        }
+    }
+    return $starts
+}
+
+# Times where values first reach fraction of the way from low to high on each rise, interpolated
+proc measure::settled_rises {times values fraction name} {
+    set high [tcl::mathfunc::max {*}$values]
+    set low [tcl::mathfunc::min {*}$values]
+    if {$high - $low <= 0} {
+        error "$name does not toggle"
+    }
+    set level [expr {$low + $fraction * ($high - $low)}]
+    set rises {}
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set before [lindex $values $k-1]
+        set after [lindex $values $k]
+        if {$before < $level && $after >= $level} {
+            lappend rises [Between [lindex $times $k-1] [lindex $times $k] \
+                [expr {($level - $before) / ($after - $before)}]]
+        }
+    }
+    return $rises
+}
+
+# Settling at the strobe: for each strobe time, the output there less its value at the first reset
+# edge that follows within bound, the last moment that the shared sample is read. Returns the largest
+# distance.
+proc measure::settling_error {times output strobeTimes resetRises bound name} {
+    if {![llength $strobeTimes]} {
+        error "$name: no strobe to measure at"
+    }
+    set largest 0.0
+    foreach strobe $strobeTimes {
+        set end {}
+        foreach rise $resetRises {
+            if {$rise > $strobe && $rise - $strobe <= $bound} {
+                set end $rise
+                break
+            }
+        }
+        if {$end eq ""} {
+            error "$name: no reset within [Nanoseconds $bound] ns after the strobe at [Nanoseconds $strobe] ns"
+        }
+        set distance [expr {abs([ValueAt $times $output $strobe] - [ValueAt $times $output $end])}]
+        set largest [expr {max($largest, $distance)}]
+    }
+    return $largest
+}
+
+# Value of a sampled signal at time, interpolated between rows
+proc measure::ValueAt {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time [Nanoseconds $time] ns lies outside the record"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    if {$t1 == $t0} {
+        return [lindex $values $high]
+    }
+    return [Between [lindex $values $low] [lindex $values $high] [expr {($time - $t0) / ($t1 - $t0)}]]
+}
+
+# Bank of each strobed sample: A where bankA (the bank's readout line) is high at the strobe
+proc measure::sample_banks {times bankA samples name} {
+    set high [tcl::mathfunc::max {*}$bankA]
+    set low [tcl::mathfunc::min {*}$bankA]
+    if {$high - $low <= 0} {
+        error "$name does not toggle"
+    }
+    set middle [expr {($high + $low) / 2.0}]
+    set banks {}
+    foreach sample $samples {
+        lappend banks [expr {[ValueAt $times $bankA [lindex $sample 0]] >= $middle ? "A" : "B"}]
+    }
+    return $banks
 }

@@ -25,9 +25,10 @@ proc qpsk_segments {} {
     set amp [amplitude -25]
     set pattern {45 225 135 315 315 45 225 135 45 45 315 225 135 135 225 315}
 
-    set list [list [list quiet_0 quiet 2 $fc 0 0]]
+    # The quiet and preamble segments keep a sample from each bank, for the banks' offsets and gains
+    set list [list [list quiet_0 quiet 3 $fc 0 0]]
     foreach label {pre_0 pre_1} phase {45 135} {
-        lappend list [list $label preamble 2 $fc $phase $amp]
+        lappend list [list $label preamble 3 $fc $phase $amp]
     }
     set index 0
     foreach phase $pattern {

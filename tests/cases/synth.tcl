@@ -175,7 +175,8 @@ proc synth::timed_wave {name pulses steps {columns {}}} {
 }
 
 # First P0 window that centres the span of readout pulse 1, the first with a full span, in the first
-# segment, given that segment's length in frames
+# frames of the first segment (the shortest segment's length, so every segment of whole frames is
+# centred alike)
 proc synth::centred {segments {frames 1}} {
     set begin [dict get [lindex $segments 0] start]
     lassign [span 0 1] a b
@@ -190,8 +191,10 @@ proc synth::centred {segments {frames 1}} {
 # other sample reads junk. Every second sample, from the other bank, adds alternate to I and Q.
 proc synth::chain {name segments response {start {}} {junk {7.0 -7.0}} {alternate 0.0}} {
     if {$start eq ""} {
-        set start [centred $segments [expr {round(([dict get [lindex $segments 0] end] - \
-            [dict get [lindex $segments 0] start]) / $measure::frame)}]]
+        set frames [tcl::mathfunc::min {*}[lmap segment $segments {
+            expr {round(([dict get $segment end] - [dict get $segment start]) / $measure::frame)}
+        }]]
+        set start [centred $segments $frames]
     }
     set stop [expr {[dict get [lindex $segments end] end] + 8e-9}]
     set pulses [timing $start $stop]
