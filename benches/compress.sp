@@ -5,7 +5,7 @@ tomquad compression, small signal and -15 dBm, on transistors
 .include lib/chain.inc
 .include stim/compress.inc
 
-.save v(strb) v(oip) v(oin) v(oqp) v(oqn) v(xdut.p0) v(xdut.p90) v(xdut.p180) v(xdut.p270) v(xdut.evia) v(xdut.evib) v(xdut.evqa) v(xdut.evqb)
+.save v(strb) v(oip) v(oin) v(oqp) v(oqn) v(xdut.iop) v(xdut.ion) v(xdut.p0) v(xdut.p90) v(xdut.p180) v(xdut.p270) v(xdut.evia) v(xdut.evib) v(xdut.evqa) v(xdut.evqb)
 .tran 10p {tstop}
 
 .control
@@ -32,5 +32,17 @@ meas tran sink_oip_v find v(oip) at=strobe_large
 meas tran sink_oin_v find v(oin) at=strobe_large
 meas tran sink_oqp_v find v(oqp) at=strobe_large
 meas tran sink_oqn_v find v(oqn) at=strobe_large
+
+* Gm drain swing over the -15 dBm segments, against its own mean
+meas tran drain_iop_max max v(xdut.iop) from=27n to=56n
+meas tran drain_iop_min min v(xdut.iop) from=27n to=56n
+meas tran drain_iop_mean avg v(xdut.iop) from=27n to=56n
+meas tran drain_ion_max max v(xdut.ion) from=27n to=56n
+meas tran drain_ion_min min v(xdut.ion) from=27n to=56n
+meas tran drain_ion_mean avg v(xdut.ion) from=27n to=56n
+let drain_swing_mv = 1e3*max(max(drain_iop_max-drain_iop_mean, drain_iop_mean-drain_iop_min), max(drain_ion_max-drain_ion_mean, drain_ion_mean-drain_ion_min))
+let drain_low_v = min(drain_iop_min, drain_ion_min)
+let drain_high_v = max(drain_iop_max, drain_ion_max)
+print drain_swing_mv drain_low_v drain_high_v
 .endc
 .end

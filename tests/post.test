@@ -30,7 +30,46 @@ test qpsk-known {a rotated, offset burst with a gain of 4} -body {
     set figures [run qpsk {default {4.0 4.0}} 100 0 {0.003 -0.012} 0]
     list [dict get $figures sign_errors] [dict get $figures symbols] [dict get $figures offset_mv] \
         [dict get $figures rotation_deg] [dict get $figures gain_db] [dict size $figures]
-} -result {0 16 12.0000 100.00 12.041 9}
+} -result {0 16 12.0000 100.00 12.041 22}
+
+test qpsk-timing {window widths, select margin and the reset gaps of the synthetic chain's lines} -body {
+    set figures [run qpsk {default {4.0 4.0}} 100 0 {0.003 -0.012} 0]
+    lmap name {window_min_ps window_max_ps select_margin_ps reset_to_window_ps reset_to_share_ps settle_i_mv} {
+        dict get $figures $name
+    }
+} -result {625.0 625.0 346.0 1855.0 625.0 0.0000}
+
+test qpsk-banks {a 4 mV step on every second sample reads as the banks' offset difference, either sign} -body {
+    set segments [measure::read_schedule [file join $stim qpsk.sched]]
+    set result {}
+    foreach alternate {0.004 -0.004} {
+        set wave [synth::chain banks.txt $segments [list synth::response {default {4.0 4.0}} 30 0 {0 0} 0] \
+            {} {7.0 -7.0} $alternate]
+        lassign [synth::post [file join $post qpsk.tcl] $wave] status output
+        set figures [synth::figures $output]
+        lappend result $status [dict get $figures bank_offset_i_mv] [dict get $figures bank_offset_q_mv] \
+            [dict get $figures bank_gain_i_db]
+    }
+    set result
+} -result {0 -4.000 -4.000 0.000 0 4.000 4.000 0.000}
+
+test qpsk-no-clear {a chain wave without the clear lines fails} -body {
+    set segments [measure::read_schedule [file join $stim qpsk.sched]]
+    set wave [synth::chain plain.txt $segments [list synth::response {default {4.0 4.0}} 30 0 {0 0} 0]]
+    set text [synth::read $wave]
+    set lines [split $text \n]
+    set header [lindex $lines 0]
+    set drop [lsearch -exact [regexp -all -inline {\S+} $header] cleari]
+    set kept {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields]} {
+            lappend kept [join [lreplace $fields $drop $drop] "  "]
+        }
+    }
+    set wave [synth::write no_clear.txt "[join $kept \n]\n"]
+    lindex [synth::post [file join $post qpsk.tcl] $wave] 0
+} -result 1
 
 test qpsk-imbalance {I and Q gains of 4 and 2 read 6.02 dB of imbalance, and -6.02 dB swapped} -body {
     set one [run qpsk {default {4.0 2.0}} 30 0 {0 0} 0]

@@ -2,10 +2,17 @@
 * The deck sets .param code and includes the stimulus, which defines emfp and emfn.
 
 * The chip comes first, so that its mismatch draws do not depend on the fixture.
-Xdut rfp rfn ckin rstb ibias duty4 duty3 duty2 duty1 duty0 oip oin oqp oqn strb mon_hi mon_lo vdd 0 tomquad_top
+Xdut rfp rfn ckin rstb ibias duty4 duty3 duty2 duty1 duty0 oip oin oqp oqn strb mon_hi mon_lo
++ vddck vddmon vddbias vddgm vddseq vddbuf 0 tomquad_top
 
-* supplies and bias current
+* supplies and bias current, one 1.2 V source with a current sense for each block's pin
 Vsupply vdd 0 {vdd}
+Vsenseck vdd vddck 0
+Vsensemon vdd vddmon 0
+Vsensebias vdd vddbias 0
+Vsensegm vdd vddgm 0
+Vsenseseq vdd vddseq 0
+Vsensebuf vdd vddbuf 0
 Ibias vdd ibias 100u
 
 * bench clock, 1.6 GHz through 50 ohm with 30 ps edges, first rising edge at t = 0

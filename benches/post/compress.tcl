@@ -19,7 +19,9 @@ foreach size {small large} {
         error "compress: $size has no amplitude"
     }
     set gain($size) [measure::db [expr {hypot($i, $q) / $amp}]]
+    set output($size) [expr {hypot($i, $q)}]
 }
+set carrier $output(large)
 
 # Bank to bank: the two samples of each -15 dBm segment come from the two banks
 set difference 0.0
@@ -38,4 +40,5 @@ puts [format "gain_small_db = %.3f" $gain(small)]
 puts [format "gain_large_db = %.3f" $gain(large)]
 puts [format "gain_delta_db = %.3f" [expr {$gain(large) - $gain(small)}]]
 puts [format "bank_difference_mv = %.3f" [expr {1e3 * $difference}]]
+puts [format "bank_difference_pct = %.3f" [expr {100 * $difference / $carrier}]]
 puts [format "span_margin_ns = %.3f" [expr {1e9 * [dict get $run margin]}]]

@@ -10,7 +10,7 @@ foreach path $paths {
         lappend selects sel${path}_$unit
     }
 }
-set run [measure::bench_run qpsk [list evia evqa rsti rstq {*}$selects]]
+set run [measure::bench_run qpsk [list evia evqa cleari clearq {*}$selects]]
 set segments [dict get $run segments]
 set values [dict get $run values]
 set wave [dict get $run wave]
@@ -18,6 +18,7 @@ set times [dict get $wave time]
 set burst [measure::qpsk $values $segments]
 set start [dict get [lindex $segments 0] start]
 set period [expr {$measure::frame / 4}]
+set end [expr {[lindex $times end] - $measure::frame}]
 
 # Gain over the data symbols, offset removed
 set magnitudes {}
@@ -108,7 +109,7 @@ set largest(I) 0.0
 set largest(Q) 0.0
 set fraction(I) 0.0
 set fraction(Q) 0.0
-foreach reset {rsti rstq} {
+foreach reset {cleari clearq} {
     set resets($reset) [lindex [measure::crossings $times [dict get $wave $reset] $reset] 0]
 }
 foreach segment $segments {
@@ -118,7 +119,7 @@ foreach segment $segments {
     foreach sample [dict get $run timed [dict get $segment label]] {
         lassign $sample time i q
         set size [expr {hypot($i - [dict get $burst offset_i], $q - [dict get $burst offset_q])}]
-        foreach channel {I Q} column {iout qout} reset {rsti rstq} {
+        foreach channel {I Q} column {iout qout} reset {cleari clearq} {
             set error [measure::settling_error $times [dict get $wave $column] [list $time] $resets($reset) \
                 $measure::frame $column]
             set largest($channel) [expr {max($largest($channel), $error)}]
@@ -139,8 +140,8 @@ foreach path $paths {
     for {set unit 0} {$unit < 8} {incr unit} {
         set line [dict get $wave sel${path}_$unit]
         set settled [measure::settled_rises $times $line 0.9 sel${path}_$unit]
-        set windows [measure::selected_windows $times [dict get $wave p$path] $line sel${path}_$unit $start]
-        set kept [lmap time $settled {expr {$time >= $start - $period ? $time : [continue]}}]
+        set windows [measure::selected_windows $times [dict get $wave p$path] $line sel${path}_$unit]
+        set kept [lmap time $settled {expr {$time >= $start && $time <= $end ? $time : [continue]}}]
         set selectMargin [expr {min($selectMargin, \
             [measure::least_gap $kept $windows $period sel${path}_$unit])}]
     }
@@ -150,16 +151,16 @@ foreach path $paths {
 set resetGap Inf
 foreach channel {I Q} readout {evia evqa} path {0 90} {
     set ends [lindex [measure::crossings $times [dict get $wave $readout] $readout] 1]
-    set ends [lmap time $ends {expr {$time >= $start ? $time : [continue]}}]
+    set ends [lmap time $ends {expr {$time >= $start && $time <= $end ? $time : [continue]}}]
     set windows [measure::selected_windows $times [dict get $wave p$path] [dict get $wave sel${path}_0] sel${path}_0]
     set resetGap [expr {min($resetGap, [measure::least_gap $ends $windows $measure::frame reset_to_window_$channel])}]
 }
 
 # Reset released before the next bank is shared
 set releaseGap Inf
-foreach channel {I Q} reset {rsti rstq} readout {evi evq} {
+foreach channel {I Q} reset {cleari clearq} readout {evi evq} {
     set releases [lindex [measure::crossings $times [dict get $wave $reset] $reset] 1]
-    set releases [lmap time $releases {expr {$time >= $start ? $time : [continue]}}]
+    set releases [lmap time $releases {expr {$time >= $start && $time <= $end ? $time : [continue]}}]
     set shares [lindex [measure::crossings $times [dict get $wave $readout] $readout] 0]
     set releaseGap [expr {min($releaseGap, [measure::least_gap $releases $shares $period reset_to_share_$channel])}]
 }

@@ -17,6 +17,13 @@ proc synth::cleanup {} {
     file delete -force $folder
 }
 
+proc synth::read {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
 proc synth::write {name text} {
     set path [file join [folder] $name]
     set channel [open $path w]
@@ -107,6 +114,40 @@ proc synth::timing {start stop} {
         set rise [expr {[lindex $read 0] + $strobeDelay}]
         list $rise [expr {$rise + 2 * $period}]
     }]
+
+    # Bank A is shared in the first readout pulse and every second one after it. CLEAR opens half a
+    # period before each share and closes two periods into it.
+    foreach read {evi evq} bank {evia evqa} clear {cleari clearq} {
+        set reads [dict get $pulses $read]
+        dict set pulses $bank [lmap pulse $reads {
+            expr {[lsearch -exact $reads $pulse] % 2 ? [continue] : $pulse}
+        }]
+        set list {}
+        set opened $start
+        foreach pulse $reads {
+            set release [expr {[lindex $pulse 0] - $half}]
+            if {$release > $opened} {
+                lappend list [list $opened $release]
+            }
+            set opened [expr {[lindex $pulse 0] + 2 * $period}]
+        }
+        lappend list [list $opened $stop]
+        dict set pulses $clear $list
+    }
+
+    # Unit k of a path is selected in its window k of every eight, from 0.35 ns before the window
+    # opens to 0.1 ns after it closes
+    foreach path {0 90 180 270} {
+        set windows [dict get $pulses p$path]
+        for {set unit 0} {$unit < 8} {incr unit} {
+            set list {}
+            for {set k $unit} {$k < [llength $windows]} {incr k 8} {
+                lassign [lindex $windows $k] rise fall
+                lappend list [list [expr {$rise - 0.35e-9}] [expr {$fall + 0.1e-9}]]
+            }
+            dict set pulses sel${path}_$unit $list
+        }
+    }
     return $pulses
 }
 
@@ -135,7 +176,7 @@ proc synth::timed_wave {name pulses steps {columns {}}} {
     set rows {}
     set last -Inf
     foreach edge [lsort -real $edges] {
-        if {$edge - $last > 1e-14} {
+        if {$edge - $last > 1e-11} {
             lappend rows [expr {$edge - 5e-12}] [expr {$edge + 5e-12}]
             set last $edge
         }
@@ -213,7 +254,8 @@ proc synth::chain {name segments response {start {}} {junk {7.0 -7.0}} {alternat
         lappend steps [list [expr {[lindex $strobe 0] - 1e-9}] {*}$value]
         incr m
     }
-    return [timed_wave $name $pulses $steps]
+    set extra [lmap signal [dict keys $pulses] {expr {$signal in $measure::columns ? [continue] : $signal}}]
+    return [timed_wave $name $pulses $steps [concat $measure::columns $extra]]
 }
 
 # Response I = A gI cos(p + r) + offsetI, Q = A gQ sin(p + r + e) + offsetQ, and a mirror that flips Q
