@@ -363,6 +363,9 @@ proc tile {row column} {
         set share_pins [device share $share_x $device_y]
         set select_pins [device select $select_x $device_y [lindex $share_pins 0]]
         lassign $share_pins plate_x upper share_left lower share_gate_x share_gate
+        if {$plate_x + 2.0 > $ux + $unit_side} {
+            error "the switches of a unit overrun its upper plate, shorten switch_shift"
+        }
         stub $plate_x $upper $island_y via3
         stack $plate_x $island_y 1
         rect m6 [expr {$plate_x - 1.0}] [expr {$island_y - 1.0}] [expr {$plate_x + 1.0}] [expr {$unit_bottom + 1.5}]

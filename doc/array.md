@@ -210,13 +210,15 @@ edges they are at least 66 ps and 69 ps at ff_cold (sequencer bench, schematic, 
 
 The array is drawn by one Magic script, layout/tomquad_array.tcl (`make layout`). The switches and
 capacitors come from the kit's Magic device generators, and the script places and wires them with plain
-loops. Only NMOS and cap_cmim are drawn, on the substrate tied to VSS.
+loops. Only NMOS and cap_cmim are drawn, on the substrate tied to VSS. The device sizes are variables at
+the top of the script.
 
-Each bank is one tile: its four units in a row on one joined Metal5 lower plate (the bank's top node TA or
-TB), with the bank's switches in a row beside them. The sixteen tiles form a 4 x 4 Latin square, in which
-every path sits once in each row, each column and each 2 x 2 quadrant, so the centroids of the four paths
-all fall on the array's centre. The two banks of a side sit on a diagonal. A ring of dummy units with both
-plates on VSS surrounds the tiles.
+The 64 units form sixteen tiles of four, each tile one side and bank of one path, in a 4 x 4 Latin
+square. Every path sits once in each row, each column and each 2 x 2 quadrant, and the two tiles of a side
+sit on a diagonal, so the centroid of every path and of every side falls on the array's centre. A ring of
+dummy units with both plates on VSS surrounds the tiles. The lower plates (Metal5) of all units and
+dummies are one piece on VSS. Each unit's upper plate comes down from TopMetal1 through a via stack to
+its select and EV switch, which sit beside the unit.
 
 | Row | Column 0 | Column 1 | Column 2 | Column 3 |
 |---|---|---|---|---|
@@ -225,35 +227,44 @@ plates on VSS surrounds the tiles.
 | 1 | P180.N.A | P270.N.A | P0.N.A | P90.N.A |
 | 0 | P0.P.A | P90.P.A | P180.P.A | P270.P.A |
 
-Rows 0 and 2 are mirrored, so that rows 0 and 1, and rows 2 and 3, face each other across a strip of
-Metal2 lines and no line passes over a unit. A row gets one line for each net that its tiles use, only as
-far as the last tile that needs it. The two rows of a strip share their EV, RST, SHARE and VREF lines in
-the middle of the strip. Metal3 spines at the left edge join each net's lines across the strips and carry
-the port labels. The phase lines run between VSS shields with their order turned over from row to row, so
-P0 to P270 have the same length and load, and the four array inputs swap order between rows for the same
-reason. The coupling capacitors and the hold switches stand in a column left of the spines.
+Rows 0 and 2 are mirrored, so rows 0 and 1, and rows 2 and 3, face each other across a strip of Metal2
+lines and no line passes under a unit. Each row has its own VSS line with the substrate tie and the four
+path nodes of its side. The middle of the strip holds what both rows need, since they hold the same bank:
+the sixteen select lines, the two EV lines and the four share nodes between VSS shields. The switches of
+the upper row of each strip are shifted along their units to keep the stubs of the two rows apart
+(doc/notes/array-shared-select-stubs.md). A path node or share node takes each place in its group once
+over its two rows or strips, and its lines run only as far as its last tile, which comes to the same
+length for every one of them.
+
+Left of the array, Metal3 spines join each net's lines and carry the port labels: VSS, VREF and RSTQ,
+then the share nodes, the path nodes and the phase lines, each between VSS verticals. The spines of a
+group all span the longest of it. Beyond the spines stand the four coupling capacitors in a column, each
+with its two window switches and three hold switches right beside it. The array input is a TopMetal1 tab
+from the upper plate to an island and a short Metal4 bar along the switches' lower straps, and the lower
+plate (the Gm drain) carries the port label. The window switches of AIN and AQN stand in the opposite
+order to those of AIP and AQP, so every phase line and every path node takes each place in its block
+once, and each phase line has the same length and two window gates. The CLEAR switches and the share
+nodes' hold switches form one block between the second and third capacitor. The block lines are Metal4,
+so they cross the strips' Metal2 lines that reach the same spines.
 
 Magic extracts each finger as a transistor, so `make extracted` joins the fingers of each switch into one
-device before signoff/tomquad_array.toml simulates it (doc/notes/extracted-array-fingers.md). The chain's
-own configuration still simulates the schematic, with the estimated wire loads below
-(doc/notes/sequencer-drawn-lines.md).
+device before signoff/tomquad_array.toml simulates it (doc/notes/extracted-array-fingers.md).
 
-The extracted wiring (`make extracted` on the committed script, capacitance only, to ground and to other
-nets, summed on each net) against the estimates that the schematic carried before the array was drawn:
+The extracted wiring (`make extracted`, capacitance only, to ground and to other nets, summed on each net)
+against the wire estimates of cells/tomquad_array.sp:
 
 | Net | Extracted | Estimate |
 |---|---|---|
-| array inputs AIP, AIN, AQP, AQN | 125.0 to 126.8 fF | 15 fF |
-| share nodes XIP to XQN | 106.1 to 107.2 fF | 100 fF |
-| bank top nodes | 50.5 fF | 40 fF |
-| bank bottom plates BP | 28.1 to 28.4 fF | 10 fF |
-| unit switched plates | 13.1 to 14.1 fF | 3 fF |
-| phase lines P0 to P270, inside the array | 116.9 to 117.1 fF | none (the 50 fF of wire to the array stays in tomquad_top) |
-| select lines | 45.7 to 75.1 fF | 15 fF |
-| bank lines | 158.0 to 181.1 fF | 30 fF |
-| EV and RST lines | 55.6 to 71.5 fF | 30 fF |
-| all nets | 5652 fF | |
+| array inputs AIP, AIN, AQP, AQN | 20.3 fF | 20 fF |
+| path nodes | 116.0 to 120.4 fF | 40 fF |
+| unit upper plates | 13.5 to 14.0 fF | 3 fF |
+| share nodes XIP to XQN | 162.2 to 165.7 fF | 100 fF |
+| phase lines P0 to P270 | 17.2 fF | 30 fF |
+| select lines | 29.3 to 47.1 fF | 50 fF |
+| EV lines | 99.1 to 114.0 fF | 80 fF |
+| CLEAR lines | 10.7 to 11.1 fF | 30 fF |
+| all nets | 3428 fF | |
 
-The array inputs cost the most, because the common centroid spreads each input's four banks over two
-strips and four columns (doc/notes/array-layout-wiring.md). The heavier select and bank lines make
-the sequencer's handover later at the slow corners (doc/notes/sequencer-drawn-lines.md).
+The array is 555.7 um by 355.8 um. Standing beside its coupling capacitor, each array input carries a
+sixth of the wire that it had in the second cut (125 fF). The path nodes carry the most, because each
+side's two tiles lie in different strips and columns, and its node runs from the window switch to both.
