@@ -344,8 +344,9 @@ proc drop {key net x y} {
 }
 
 # One tile, drawn in its own coordinates. The two rows of a strip share the middle lines, so the
-# switches of the upper row are shifted along their units to keep the stubs of the two rows apart.
-set switch_shift 8.5
+# switches of the upper row are shifted along their units by the span of a unit's stubs and a gap,
+# which keeps the stubs of the two rows apart.
+set switch_shift [expr {1.2 + 2 * $half_width(select) + $device_gap + $half_width(share)}]
 proc tile {row column} {
     global unit_pitch unit_side device_y island_y unit_bottom
     set nets [tile_nets $row $column]
@@ -364,7 +365,7 @@ proc tile {row column} {
         set select_pins [device select $select_x $device_y [lindex $share_pins 0]]
         lassign $share_pins plate_x upper share_left lower share_gate_x share_gate
         if {$plate_x + 2.0 > $ux + $unit_side} {
-            error "the switches of a unit overrun its upper plate, shorten switch_shift"
+            error "the switches of a unit overrun its upper plate"
         }
         stub $plate_x $upper $island_y via3
         stack $plate_x $island_y 1

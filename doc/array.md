@@ -256,14 +256,14 @@ against the wire estimates of cells/tomquad_array.sp:
 | Net | Extracted | Estimate |
 |---|---|---|
 | array inputs AIP, AIN, AQP, AQN | 20.3 fF | 20 fF |
-| path nodes | 116.0 to 120.4 fF | 40 fF |
+| path nodes | 115.9 to 120.3 fF | 40 fF |
 | unit upper plates | 13.5 to 14.0 fF | 3 fF |
-| share nodes XIP to XQN | 162.2 to 165.7 fF | 100 fF |
+| share nodes XIP to XQN | 161.8 to 165.3 fF | 100 fF |
 | phase lines P0 to P270 | 17.2 fF | 30 fF |
-| select lines | 29.3 to 47.1 fF | 50 fF |
-| EV lines | 99.1 to 114.0 fF | 80 fF |
+| select lines | 29.1 to 46.9 fF | 50 fF |
+| EV lines | 98.9 to 114.0 fF | 80 fF |
 | CLEAR lines | 10.7 to 11.1 fF | 30 fF |
-| all nets | 3428 fF | |
+| all nets | 3419 fF | |
 
 The array is 555.7 um by 355.8 um. Standing beside its coupling capacitor, each array input carries a
 sixth of the wire that it had in the second cut (125 fF). The path nodes carry the most, because each
