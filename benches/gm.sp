@@ -3,9 +3,10 @@ tomquad gm block bench
 
 * supply and bias
 VDD vdd 0 {vdd}
+VDDG vddg 0 {vdd}
 IBIAS 0 ibias dc 100u
 XBIAS ibias vcma vbn vref vdd 0 tomquad_bias
-XGM rfp rfn iop ion iqp iqn vcma vbn cmo cmo vdd 0 tomquad_gm
+XGM rfp rfn iop ion iqp iqn vcma vbn cmo cmo vddg 0 tomquad_gm
 
 * 100 ohm differential source, one volt of EMF, 0.5 V available
 VSP emfp 0 dc 0 ac 0.5 sin(0 0 2.4G)
@@ -14,17 +15,19 @@ RSP emfp srcp 50
 RSN emfn srcn 50
 XMATCH srcp srcn rfp rfn tomquad_match
 
-* outputs held at VCMA, stepped by VSWING for the window swing
+* outputs held at VCMA, stepped apart by VSWP and VSWN for the window swing
+* The step is differential, so CMS and the CMFB stay where the chain keeps them.
 EHOLD held 0 vcma 0 1
-VSWING hold held dc 0
+VSWP holdp held dc 0
+VSWN holdn held dc 0
 VIOP iop hiop dc 0 ac 0
 VION ion hion dc 0 ac 0
 VIQP iqp hiqp dc 0 ac 0
 VIQN iqn hiqn dc 0 ac 0
-RHIOP hiop hold 1m
-RHION hion hold 1m
-RHIQP hiqp hold 1m
-RHIQN hiqn hold 1m
+RHIOP hiop holdp 1m
+RHION hion holdn 1m
+RHIQP hiqp holdp 1m
+RHIQN hiqn holdn 1m
 
 * one array unit on each output, joined only while the hold is lifted
 RLIOP iop uiop 1e9
@@ -41,23 +44,26 @@ set num_threads=1
 set wr_singlescale
 
 * operating point
+* The imbalance is the current left in the held outputs over the NMOS halves' current.
 op
-let idd = -i(vdd)
+let idd = -i(vddg)
 let iout = i(viop)+i(vion)+i(viqp)+i(viqn)
-let itail = @n.xgm.xtna.nsg13_lv_nmos[ids] + @n.xgm.xtnb.nsg13_lv_nmos[ids]
+let inmos = @n.xgm.xnai.nsg13_lv_nmos[ids] + @n.xgm.xnaq.nsg13_lv_nmos[ids] + @n.xgm.xnbi.nsg13_lv_nmos[ids] + @n.xgm.xnbq.nsg13_lv_nmos[ids]
 let idd_ma = idd*1e3
-let imbalance_pct = 100*iout/itail
-let vtail_n = v(xgm.sna)
-let vtail_p = v(vdd)-v(xgm.spa)
+let power_mw = idd*v(vddg)*1e3
+let imbalance_pct = 100*iout/inmos
 let v_vcma = v(vcma)
 let v_drain = v(iop)
+let v_gn = v(xgm.vgn)
+let v_cmo = v(cmo)
 let vcma_frac = v(vcma)/v(vdd)
 let opok = (idd_ma gt 1) and (idd_ma lt 10)
 if opok
   echo "idd_ma = $&idd_ma"
+  echo "power_mw = $&power_mw"
   echo "imbalance_pct = $&imbalance_pct"
-  echo "vtail_n_v = $&vtail_n"
-  echo "vtail_p_v = $&vtail_p"
+  echo "vgn_v = $&v_gn"
+  echo "vcmo_v = $&v_cmo"
   echo "vdrain_v = $&v_drain"
   echo "vcma_v = $&v_vcma"
   echo "vcma_over_vdd = $&vcma_frac"
@@ -66,27 +72,152 @@ else
   quit 1
 end
 
-* NMOS inputs with the drains 0.1 V under VCMA
-* Margin is vds - vdss of the worst input device, positive while saturated.
-alter vswing dc = -0.1
+* saturation margins, vds - vdss of each half, positive while saturated
+* Each half is read with its own drain at VCMA and 0.155 V under and over it (window swing and
+* switch injection). IOP and IQP (side B) step against ION and IQN (side A), so CMS and the CMFB
+* stay where the chain keeps them.
+set margin_min = 1
+alter vswp dc = 0
+alter vswn dc = 0
 op
-let m1 = @n.xgm.xnai.nsg13_lv_nmos[vds] - @n.xgm.xnai.nsg13_lv_nmos[vdss]
-let m2 = @n.xgm.xnaq.nsg13_lv_nmos[vds] - @n.xgm.xnaq.nsg13_lv_nmos[vdss]
-let m3 = @n.xgm.xnbi.nsg13_lv_nmos[vds] - @n.xgm.xnbi.nsg13_lv_nmos[vdss]
-let m4 = @n.xgm.xnbq.nsg13_lv_nmos[vds] - @n.xgm.xnbq.nsg13_lv_nmos[vdss]
-let nsat_margin_mv = 1e3*vecmin(vecmin(m1,m2),vecmin(m3,m4))
-echo "nmos_sat_margin_mv = $&nsat_margin_mv"
+let margin_xnai_mid_v = @n.xgm.xnai.nsg13_lv_nmos[vds] - @n.xgm.xnai.nsg13_lv_nmos[vdss]
+let margin_xnaq_mid_v = @n.xgm.xnaq.nsg13_lv_nmos[vds] - @n.xgm.xnaq.nsg13_lv_nmos[vdss]
+let margin_xnbi_mid_v = @n.xgm.xnbi.nsg13_lv_nmos[vds] - @n.xgm.xnbi.nsg13_lv_nmos[vdss]
+let margin_xnbq_mid_v = @n.xgm.xnbq.nsg13_lv_nmos[vds] - @n.xgm.xnbq.nsg13_lv_nmos[vdss]
+let margin_xpai_mid_v = @n.xgm.xpai.nsg13_lv_pmos[vds] - @n.xgm.xpai.nsg13_lv_pmos[vdss]
+let margin_xpaq_mid_v = @n.xgm.xpaq.nsg13_lv_pmos[vds] - @n.xgm.xpaq.nsg13_lv_pmos[vdss]
+let margin_xpbi_mid_v = @n.xgm.xpbi.nsg13_lv_pmos[vds] - @n.xgm.xpbi.nsg13_lv_pmos[vdss]
+let margin_xpbq_mid_v = @n.xgm.xpbq.nsg13_lv_pmos[vds] - @n.xgm.xpbq.nsg13_lv_pmos[vdss]
+echo "margin_xnai_mid_v = $&margin_xnai_mid_v"
+echo "margin_xnaq_mid_v = $&margin_xnaq_mid_v"
+echo "margin_xnbi_mid_v = $&margin_xnbi_mid_v"
+echo "margin_xnbq_mid_v = $&margin_xnbq_mid_v"
+echo "margin_xpai_mid_v = $&margin_xpai_mid_v"
+echo "margin_xpaq_mid_v = $&margin_xpaq_mid_v"
+echo "margin_xpbi_mid_v = $&margin_xpbi_mid_v"
+echo "margin_xpbq_mid_v = $&margin_xpbq_mid_v"
+let worst = $margin_min
+if margin_xnai_mid_v lt worst
+  let worst = margin_xnai_mid_v
+end
+if margin_xnaq_mid_v lt worst
+  let worst = margin_xnaq_mid_v
+end
+if margin_xnbi_mid_v lt worst
+  let worst = margin_xnbi_mid_v
+end
+if margin_xnbq_mid_v lt worst
+  let worst = margin_xnbq_mid_v
+end
+if margin_xpai_mid_v lt worst
+  let worst = margin_xpai_mid_v
+end
+if margin_xpaq_mid_v lt worst
+  let worst = margin_xpaq_mid_v
+end
+if margin_xpbi_mid_v lt worst
+  let worst = margin_xpbi_mid_v
+end
+if margin_xpbq_mid_v lt worst
+  let worst = margin_xpbq_mid_v
+end
+set margin_min = $&worst
 
-* PMOS inputs with the drains 0.1 V over VCMA
-alter vswing dc = 0.1
+alter vswp dc = 0.155
+alter vswn dc = -0.155
 op
-let m1 = @n.xgm.xpai.nsg13_lv_pmos[vds] - @n.xgm.xpai.nsg13_lv_pmos[vdss]
-let m2 = @n.xgm.xpaq.nsg13_lv_pmos[vds] - @n.xgm.xpaq.nsg13_lv_pmos[vdss]
-let m3 = @n.xgm.xpbi.nsg13_lv_pmos[vds] - @n.xgm.xpbi.nsg13_lv_pmos[vdss]
-let m4 = @n.xgm.xpbq.nsg13_lv_pmos[vds] - @n.xgm.xpbq.nsg13_lv_pmos[vdss]
-let psat_margin_mv = 1e3*vecmin(vecmin(m1,m2),vecmin(m3,m4))
-echo "pmos_sat_margin_mv = $&psat_margin_mv"
-alter vswing dc = 0
+let margin_xnai_low_v = @n.xgm.xnai.nsg13_lv_nmos[vds] - @n.xgm.xnai.nsg13_lv_nmos[vdss]
+let margin_xnaq_low_v = @n.xgm.xnaq.nsg13_lv_nmos[vds] - @n.xgm.xnaq.nsg13_lv_nmos[vdss]
+let margin_xnbi_high_v = @n.xgm.xnbi.nsg13_lv_nmos[vds] - @n.xgm.xnbi.nsg13_lv_nmos[vdss]
+let margin_xnbq_high_v = @n.xgm.xnbq.nsg13_lv_nmos[vds] - @n.xgm.xnbq.nsg13_lv_nmos[vdss]
+let margin_xpai_low_v = @n.xgm.xpai.nsg13_lv_pmos[vds] - @n.xgm.xpai.nsg13_lv_pmos[vdss]
+let margin_xpaq_low_v = @n.xgm.xpaq.nsg13_lv_pmos[vds] - @n.xgm.xpaq.nsg13_lv_pmos[vdss]
+let margin_xpbi_high_v = @n.xgm.xpbi.nsg13_lv_pmos[vds] - @n.xgm.xpbi.nsg13_lv_pmos[vdss]
+let margin_xpbq_high_v = @n.xgm.xpbq.nsg13_lv_pmos[vds] - @n.xgm.xpbq.nsg13_lv_pmos[vdss]
+echo "margin_xnai_low_v = $&margin_xnai_low_v"
+echo "margin_xnaq_low_v = $&margin_xnaq_low_v"
+echo "margin_xnbi_high_v = $&margin_xnbi_high_v"
+echo "margin_xnbq_high_v = $&margin_xnbq_high_v"
+echo "margin_xpai_low_v = $&margin_xpai_low_v"
+echo "margin_xpaq_low_v = $&margin_xpaq_low_v"
+echo "margin_xpbi_high_v = $&margin_xpbi_high_v"
+echo "margin_xpbq_high_v = $&margin_xpbq_high_v"
+let worst = $margin_min
+if margin_xnai_low_v lt worst
+  let worst = margin_xnai_low_v
+end
+if margin_xnaq_low_v lt worst
+  let worst = margin_xnaq_low_v
+end
+if margin_xnbi_high_v lt worst
+  let worst = margin_xnbi_high_v
+end
+if margin_xnbq_high_v lt worst
+  let worst = margin_xnbq_high_v
+end
+if margin_xpai_low_v lt worst
+  let worst = margin_xpai_low_v
+end
+if margin_xpaq_low_v lt worst
+  let worst = margin_xpaq_low_v
+end
+if margin_xpbi_high_v lt worst
+  let worst = margin_xpbi_high_v
+end
+if margin_xpbq_high_v lt worst
+  let worst = margin_xpbq_high_v
+end
+set margin_min = $&worst
+
+alter vswp dc = -0.155
+alter vswn dc = 0.155
+op
+let margin_xnai_high_v = @n.xgm.xnai.nsg13_lv_nmos[vds] - @n.xgm.xnai.nsg13_lv_nmos[vdss]
+let margin_xnaq_high_v = @n.xgm.xnaq.nsg13_lv_nmos[vds] - @n.xgm.xnaq.nsg13_lv_nmos[vdss]
+let margin_xnbi_low_v = @n.xgm.xnbi.nsg13_lv_nmos[vds] - @n.xgm.xnbi.nsg13_lv_nmos[vdss]
+let margin_xnbq_low_v = @n.xgm.xnbq.nsg13_lv_nmos[vds] - @n.xgm.xnbq.nsg13_lv_nmos[vdss]
+let margin_xpai_high_v = @n.xgm.xpai.nsg13_lv_pmos[vds] - @n.xgm.xpai.nsg13_lv_pmos[vdss]
+let margin_xpaq_high_v = @n.xgm.xpaq.nsg13_lv_pmos[vds] - @n.xgm.xpaq.nsg13_lv_pmos[vdss]
+let margin_xpbi_low_v = @n.xgm.xpbi.nsg13_lv_pmos[vds] - @n.xgm.xpbi.nsg13_lv_pmos[vdss]
+let margin_xpbq_low_v = @n.xgm.xpbq.nsg13_lv_pmos[vds] - @n.xgm.xpbq.nsg13_lv_pmos[vdss]
+echo "margin_xnai_high_v = $&margin_xnai_high_v"
+echo "margin_xnaq_high_v = $&margin_xnaq_high_v"
+echo "margin_xnbi_low_v = $&margin_xnbi_low_v"
+echo "margin_xnbq_low_v = $&margin_xnbq_low_v"
+echo "margin_xpai_high_v = $&margin_xpai_high_v"
+echo "margin_xpaq_high_v = $&margin_xpaq_high_v"
+echo "margin_xpbi_low_v = $&margin_xpbi_low_v"
+echo "margin_xpbq_low_v = $&margin_xpbq_low_v"
+let worst = $margin_min
+if margin_xnai_high_v lt worst
+  let worst = margin_xnai_high_v
+end
+if margin_xnaq_high_v lt worst
+  let worst = margin_xnaq_high_v
+end
+if margin_xnbi_low_v lt worst
+  let worst = margin_xnbi_low_v
+end
+if margin_xnbq_low_v lt worst
+  let worst = margin_xnbq_low_v
+end
+if margin_xpai_high_v lt worst
+  let worst = margin_xpai_high_v
+end
+if margin_xpaq_high_v lt worst
+  let worst = margin_xpaq_high_v
+end
+if margin_xpbi_low_v lt worst
+  let worst = margin_xpbi_low_v
+end
+if margin_xpbq_low_v lt worst
+  let worst = margin_xpbq_low_v
+end
+set margin_min = $&worst
+
+alter vswp dc = 0
+alter vswn dc = 0
+echo "margin_min_v = $margin_min"
 
 * transconductance and match at the carrier
 ac lin 1 2.4G 2.4G

@@ -71,14 +71,14 @@ let n8 = onoise_n.xgm.xrnb.nr1
 let n9 = onoise_n.xgm.xrpa.nr1
 let n10 = onoise_n.xgm.xrpb.nr1
 let s_term = mean(n1^2+n2^2+n3^2+n4^2+n5^2+n6^2+n7^2+n8^2+n9^2+n10^2)
-let s_tail = mean(onoise_n.xgm.xtna.nsg13_lv_nmos^2 + onoise_n.xgm.xtnb.nsg13_lv_nmos^2 + onoise_n.xgm.xtpa.nsg13_lv_pmos^2 + onoise_n.xgm.xtpb.nsg13_lv_pmos^2)
+let s_halves = mean(onoise_n.xgm.xnai.nsg13_lv_nmos^2 + onoise_n.xgm.xnbi.nsg13_lv_nmos^2 + onoise_n.xgm.xpai.nsg13_lv_pmos^2 + onoise_n.xgm.xpbi.nsg13_lv_pmos^2)
 let s_gm = s_tot - s_src - s_term
 let f_term = s_term/s_src
 let f_gm = fold*s_gm/s_src
-let tail_share_pct = 100*s_tail/s_gm
+let halves_share_pct = 100*s_halves/s_gm
 set f_term = $&f_term
 set f_gm = $&f_gm
-set tail_share_pct = $&tail_share_pct
+set halves_share_pct = $&halves_share_pct
 
 * followers, whole band at their outputs
 noise v(boip,boin) VBIP dec 20 1e3 20e9 1
@@ -148,7 +148,7 @@ let vo2_src_x = gain_x^2*src_in_band
 let vo2_src_o = gain_o^2*src_in_band
 let f_term = $f_term
 let f_gm = $f_gm
-let tail_share_pct = $tail_share_pct
+let halves_share_pct = $halves_share_pct
 let vo2_buf = $vo2_buf
 let f_ktc = vo2_ktc/vo2_src_x
 let f_buf = vo2_buf/vo2_src_o
@@ -163,7 +163,7 @@ if ok
   echo "f_gm = $&f_gm"
   echo "f_ktc = $&f_ktc"
   echo "f_buf = $&f_buf"
-  echo "tail_share_pct = $&tail_share_pct"
+  echo "halves_share_pct = $&halves_share_pct"
   echo "follower_bias_share_pct = $bias_share_pct"
   echo "nf_db = $&nf_db"
 else

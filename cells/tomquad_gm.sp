@@ -1,4 +1,4 @@
-* tomquad transconductor: complementary current-reuse pair with split I and Q drains and CMFB
+* tomquad transconductor: complementary inverter halves with split I and Q drains and CMFB
 
 .subckt tomquad_gm RFP RFN IOP ION IQP IQN VCMA VBN CMO CMG VDD VSS
 
@@ -10,54 +10,43 @@ XRTN RFN RTC VSS rppd w=1u l=38.7u      $ 10 kohm, half of R_T
 XRTG RTC VSS VSS rppd w=2u l=0.8u       $ 100 ohm, sets the DC level of RFP and RFN
 
 * gate coupling and bias, side A (RFP drives ION and IQN)
-XCNA RFP GNA cap_cmim w=36.5u l=36.5u   $ 2 pF, ten times the NMOS gate
-XCPA RFP GPA cap_cmim w=36.5u l=36.5u   $ 2 pF, ten times the PMOS gate
+* At 3 pF the coupling keeps the drain's feedback through the gate-drain capacitance off r_out.
+XCNA RFP GNA cap_cmim w=44.7u l=44.7u   $ 3 pF, over twenty times the NMOS gates
+XCPA RFP GPA cap_cmim w=44.7u l=44.7u   $ 3 pF, over ten times the PMOS gates
 XRNA GNA VGN VSS rppd w=0.5u l=39u      $ 20 kohm, far above R_T
-XRPA GPA VGP VSS rppd w=0.5u l=39u      $ 20 kohm, far above R_T
+XRPA GPA CMG VSS rppd w=0.5u l=39u      $ 20 kohm, far above R_T
 
 * gate coupling and bias, side B (RFN drives IOP and IQP)
-XCNB RFN GNB cap_cmim w=36.5u l=36.5u   $ 2 pF, ten times the NMOS gate
-XCPB RFN GPB cap_cmim w=36.5u l=36.5u   $ 2 pF, ten times the PMOS gate
-XRNB GNB VGN VSS rppd w=0.5u l=39u      $ 20 kohm, far above R_T
-XRPB GPB VGP VSS rppd w=0.5u l=39u      $ 20 kohm, far above R_T
+XCNB RFN GNB cap_cmim w=44.7u l=44.7u   $ 3 pF
+XCPB RFN GPB cap_cmim w=44.7u l=44.7u   $ 3 pF
+XRNB GNB VGN VSS rppd w=0.5u l=39u      $ 20 kohm
+XRPB GPB CMG VSS rppd w=0.5u l=39u      $ 20 kohm
 
-* NMOS inputs, I and Q halves
-XNAI ION GNA SNA VSS sg13_lv_nmos w=40u l=0.25u ng=8   $ 0.75 mA at about 19 uA/um, long for r_out
-XNAQ IQN GNA SNA VSS sg13_lv_nmos w=40u l=0.25u ng=8   $ 0.75 mA at about 19 uA/um, long for r_out
-XNBI IOP GNB SNB VSS sg13_lv_nmos w=40u l=0.25u ng=8   $ 0.75 mA at about 19 uA/um, long for r_out
-XNBQ IQP GNB SNB VSS sg13_lv_nmos w=40u l=0.25u ng=8   $ 0.75 mA at about 19 uA/um, long for r_out
-
-* PMOS inputs, I and Q halves
-* Kept short, because the input capacitance sizes the match inductor, and its loss terminates the source.
-XPAI ION GPA SPA VDD sg13_lv_pmos w=80u l=0.18u ng=10  $ 0.75 mA at about 9 uA/um
-XPAQ IQN GPA SPA VDD sg13_lv_pmos w=80u l=0.18u ng=10  $ 0.75 mA at about 9 uA/um
-XPBI IOP GPB SPB VDD sg13_lv_pmos w=80u l=0.18u ng=10  $ 0.75 mA at about 9 uA/um
-XPBQ IQP GPB SPB VDD sg13_lv_pmos w=80u l=0.18u ng=10  $ 0.75 mA at about 9 uA/um
-
-* degeneration, no DC through either
-XRDN SNA SNB VSS rppd w=4u l=1.58u      $ 120 ohm, G above 3 mS within 0.5 dB compression
-XRDP SPA SPB VSS rppd w=4u l=1.58u      $ 120 ohm, G above 3 mS within 0.5 dB compression
-
-* tails
-XTNA SNA VBN VSS VSS sg13_lv_nmos w=350u l=0.5u ng=140 $ 140 VBN units, 1.5 mA at 0.18 V
-XTNB SNB VBN VSS VSS sg13_lv_nmos w=350u l=0.5u ng=140 $ 140 VBN units, 1.5 mA at 0.18 V
-XTPA SPA CMG VDD VDD sg13_lv_pmos w=200u l=0.13u ng=40 $ 1.5 mA at 0.15 V across it
-XTPB SPB CMG VDD VDD sg13_lv_pmos w=200u l=0.13u ng=40 $ 1.5 mA at 0.15 V across it
+* inverter halves, one NMOS and one PMOS on each output
+* Each device has its source on a rail and keeps the whole of its side of the 1.08 V supply for the
+* drain swing. The NMOS gates copy a replica's current, and the CMFB sets the PMOS gates to match it.
+XNAI ION GNA VSS VSS sg13_lv_nmos w=28u l=0.3u ng=8    $ 0.4 mA at about 14 uA/um, long for r_out
+XNAQ IQN GNA VSS VSS sg13_lv_nmos w=28u l=0.3u ng=8    $ 0.4 mA at about 14 uA/um, long for r_out
+XNBI IOP GNB VSS VSS sg13_lv_nmos w=28u l=0.3u ng=8    $ 0.4 mA at about 14 uA/um, long for r_out
+XNBQ IQP GNB VSS VSS sg13_lv_nmos w=28u l=0.3u ng=8    $ 0.4 mA at about 14 uA/um, long for r_out
+XPAI ION GPA VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um, low vdsat
+XPAQ IQN GPA VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um, low vdsat
+XPBI IOP GPB VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um, low vdsat
+XPBQ IQP GPB VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um, low vdsat
 
 * NMOS gate bias
-* A scaled input device sits 0.15 V above VSS, so the tails keep 0.15 V.
-XMBS VBNP VBN VSS VSS sg13_lv_nmos w=2.5u l=0.5u       $ one VBN unit, 12.5 uA
-XMBD VBNP VBNP VDD VDD sg13_lv_pmos w=4u l=0.5u        $ mirror diode
-XMBC VGN VBNP VDD VDD sg13_lv_pmos w=4u l=0.5u         $ 12.5 uA into the replica
-XMRN VGN VGN XRN VSS sg13_lv_nmos w=0.67u l=0.25u      $ input device over 120
-XRRN XRN VSS VSS rppd w=0.5u l=23u                     $ 12 kohm, 0.15 V
-XCGN VGN VSS cap_cmim w=25.8u l=25.8u                   $ 1 pF
-
-* PMOS gate bias
-XRRP VDD XRP VSS rppd w=0.5u l=23u                     $ 12 kohm, 0.15 V
-XMRP VGP VGP XRP VDD sg13_lv_pmos w=1.33u l=0.18u      $ input device over 120
-XMSP VGP VBN VSS VSS sg13_lv_nmos w=2.5u l=0.5u        $ one VBN unit, 12.5 uA
-XCGP VGP VSS cap_cmim w=25.8u l=25.8u                   $ 1 pF
+* A small amplifier sets VGN so that the replica carries its current with its drain at VCMA, where the
+* halves' drains sit. A diode-connected replica at VGN ran 7 to 13 % under the halves by DIBL.
+XMBS VBNP VBN VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2    $ two VBN units, as the CMO diode's at balance
+XMBD VBNP VBNP VDD VDD sg13_lv_pmos w=3.5u l=0.2u      $ copy of the CMO diode
+XMBC RD VBNP VDD VDD sg13_lv_pmos w=7u l=0.2u ng=2     $ 50 uA into the replica
+XMRN RD VGN VSS VSS sg13_lv_nmos w=3.5u l=0.3u         $ NMOS half over 8
+XMRA RX RD RS VSS sg13_lv_nmos w=5u l=1u               $ replica drain against VCMA
+XMRB VGN VCMA RS VSS sg13_lv_nmos w=5u l=1u
+XMRL RX RX VDD VDD sg13_lv_pmos w=2u l=0.5u            $ mirror load
+XMRM VGN RX VDD VDD sg13_lv_pmos w=2u l=0.5u
+XTRA RS VBN VSS VSS sg13_lv_nmos w=2.5u l=0.5u         $ one VBN unit
+XCGN VGN VSS cap_cmim w=51.6u l=51.6u                   $ 4 pF, the amplifier's dominant pole
 
 * common-mode sense
 XRSA IOP CMS VSS rppd w=0.5u l=77u      $ 40 kohm, light load on r_out
@@ -67,19 +56,14 @@ XRSD IQN CMS VSS rppd w=0.5u l=77u      $ 40 kohm
 XCSA CMS VSS cap_cmim w=5.8u l=5.8u     $ 50 fF, kept small for the loop's phase margin
 
 * CMFB amplifier
-* A rise of CMS lowers the current in the CMO diode, so CMO rises and the PMOS tails back off.
-XMFA CMO VCMA FS VSS sg13_lv_nmos w=5u l=1u            $ weak inversion, low input level at 1.08 V
-XMFB FB CMS FS VSS sg13_lv_nmos w=5u l=1u              $ weak inversion, low input level at 1.08 V
-XMFL FB FB VDD VDD sg13_lv_pmos w=1.5u l=0.13u         $ keeps the idle drain near CMO, so both halves split evenly
-* The cascode holds the fixed sink at the NMOS tails' drain level, so the PMOS tails copy them. The pair
-* tail has none, because the pair's sources sit near 0.13 V at ss and a cascode left the tail in triode.
-XTF FS VBN VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2       $ two VBN units
-XMFF FC VBN VSS VSS sg13_lv_nmos w=15u l=0.5u ng=6     $ six VBN units, with half the pair tail seven
-XMFC CMO VGN FC VSS sg13_lv_nmos w=3.43u l=0.25u       $ input device at the same current density
-
-* CMO diode, a tail and input pair scaled by 1/20
-* The replica input device holds the replica tail at the same 0.15 V as the real tails.
-XMDT FDT CMO VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2   $ PMOS tail over 20, 7 VBN units
-XMDI CMO VGP FDT VDD sg13_lv_pmos w=8u l=0.18u ng=1     $ PMOS input device over 20, same finger
+* A rise of CMS takes current from the CMO diode on both sides of the pair, so CMO rises and the PMOS
+* halves back off. At balance the pair's halves cancel and the diode carries the fixed sink alone.
+XMFA CMO VCMA FS VSS sg13_lv_nmos w=10u l=1u           $ weak inversion, low input level at 1.08 V
+XMFB FB CMS FS VSS sg13_lv_nmos w=10u l=1u             $ weak inversion, low input level at 1.08 V
+XMFL FB FB VDD VDD sg13_lv_pmos w=3.5u l=0.2u          $ mirror diode, drain near CMO
+XMFM CMO FB VDD VDD sg13_lv_pmos w=3.5u l=0.2u         $ returns the other half into CMO
+XTF FS VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=4 $ pair tail
+XMFF CMO VBN VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2     $ two VBN units
+XMDI CMO CMO VDD VDD sg13_lv_pmos w=3.5u l=0.2u        $ PMOS half over 16
 
 .ends tomquad_gm
