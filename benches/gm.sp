@@ -217,7 +217,12 @@ set margin_min = $&worst
 
 alter vswp dc = 0
 alter vswn dc = 0
-echo "margin_min_v = $margin_min"
+let margin_min_v = $margin_min
+if margin_min_v ge 1
+  echo "gm: no saturation margin formed"
+  quit 1
+end
+echo "margin_min_v = $&margin_min_v"
 
 * transconductance and match at the carrier
 ac lin 1 2.4G 2.4G
