@@ -29,6 +29,10 @@ RHION hion holdn 1m
 RHIQP hiqp holdp 1m
 RHIQN hiqn holdn 1m
 
+* differential output current as a voltage, for the noise run
+HNIP nop 0 viop 1
+HNIN non nop vion -1
+
 * one array unit on each output, joined only while the hold is lifted
 RLIOP iop uiop 1e9
 RLION ion uion 1e9
@@ -254,10 +258,61 @@ ac lin 1 2.4G 2.4G
 let cp_ff = -1e15*imag(i(viop))/(2*pi*2.4e9)
 echo "cp_ff = $&cp_ff"
 
-* compression, carrier at -15 dBm against -40 dBm available
-* The EMF amplitude is sqrt(8 R P), 0.159 V at -15 dBm into 100 ohm, half on each side.
+* noise of the differential output current at the carrier, source and Gm shares
+* A missing vector keeps its last value in ngspice, so each rppd's term is cleared before it is read,
+* and the run fails unless all eight degeneration resistors make noise.
 alter @viop[acmag] = 0
 alter @vion[acmag] = 0
+noise v(non) vsp lin 1 2.4G 2.4G 1
+let total = onoise_spectrum^2
+let source = onoise_rsp^2 + onoise_rsn^2
+let degeneration = 0
+let found = 0
+let term = 0
+let term = onoise_n.xgm.xrnai.nr1^2
+let degeneration = degeneration + term
+let found = found + (term gt 0)
+let term = 0
+let term = onoise_n.xgm.xrnaq.nr1^2
+let degeneration = degeneration + term
+let found = found + (term gt 0)
+let term = 0
+let term = onoise_n.xgm.xrnbi.nr1^2
+let degeneration = degeneration + term
+let found = found + (term gt 0)
+let term = 0
+let term = onoise_n.xgm.xrnbq.nr1^2
+let degeneration = degeneration + term
+let found = found + (term gt 0)
+let term = 0
+let term = onoise_n.xgm.xrpai.nr1^2
+let degeneration = degeneration + term
+let found = found + (term gt 0)
+let term = 0
+let term = onoise_n.xgm.xrpaq.nr1^2
+let degeneration = degeneration + term
+let found = found + (term gt 0)
+let term = 0
+let term = onoise_n.xgm.xrpbi.nr1^2
+let degeneration = degeneration + term
+let found = found + (term gt 0)
+let term = 0
+let term = onoise_n.xgm.xrpbq.nr1^2
+let degeneration = degeneration + term
+let found = found + (term gt 0)
+let source_pct = 100*source/total
+let degeneration_pct = 100*degeneration/total
+let noise_out_pa = 1e12*sqrt(total)
+if found lt 8
+  echo "gm: only $&found of the eight degeneration resistors make noise"
+  quit 1
+end
+echo "noise_out_pa_rthz = $&noise_out_pa"
+echo "noise_source_pct = $&source_pct"
+echo "noise_degeneration_pct = $&degeneration_pct"
+
+* compression, carrier at -15 dBm against -40 dBm available
+* The EMF amplitude is sqrt(8 R P), 0.159 V at -15 dBm into 100 ohm, half on each side.
 option reltol=1e-4
 alter @vsp[sin] = [ 0 4.472e-3 2.4e9 ]
 alter @vsn[sin] = [ 0 -4.472e-3 2.4e9 ]
@@ -268,7 +323,7 @@ let small_pp = is_hi - is_lo
 set small_pp = $&small_pp
 alter @vsp[sin] = [ 0 79.53e-3 2.4e9 ]
 alter @vsn[sin] = [ 0 -79.53e-3 2.4e9 ]
-tran 2p 8n 6n
+tran 2.08333p 8.08333n 6n
 meas tran ib_hi max i(viop) from=6n to=8n
 meas tran ib_lo min i(viop) from=6n to=8n
 let big_pp = ib_hi - ib_lo
@@ -280,6 +335,22 @@ else
   echo "gm: no output swing in the compression runs"
   quit 1
 end
+
+* third harmonic at -15 dBm, from five whole periods of the differential output current
+* The gate's own third harmonic is printed beside it, so the Gm's share can be told from the input's.
+linearize i(viop) i(vion) v(rfp) v(rfn)
+let last = length(time) - 2
+let phase = 2*pi*2.4e9*(time[0,last] - time[0])
+let iout = i(viop)[0,last] - i(vion)[0,last]
+let vgate = v(rfp)[0,last] - v(rfn)[0,last]
+let i1 = sqrt(mean(iout*cos(phase))^2 + mean(iout*sin(phase))^2)
+let i3 = sqrt(mean(iout*cos(3*phase))^2 + mean(iout*sin(3*phase))^2)
+let v1 = sqrt(mean(vgate*cos(phase))^2 + mean(vgate*sin(phase))^2)
+let v3 = sqrt(mean(vgate*cos(3*phase))^2 + mean(vgate*sin(3*phase))^2)
+let hd3_out_dbc = 20*log10(i3/i1)
+let hd3_gate_dbc = 20*log10(v3/v1)
+echo "hd3_out_dbc = $&hd3_out_dbc"
+echo "hd3_gate_dbc = $&hd3_gate_dbc"
 
 * match with the hold lifted, so each output rests on its unit
 * The drain swing feeds back through the gate-drain capacitance and sets part of the input's real

@@ -1,4 +1,4 @@
-* tomquad transconductor: complementary inverter halves with split I and Q drains and CMFB
+* tomquad transconductor: degenerated complementary inverter halves with split I and Q drains and CMFB
 
 .subckt tomquad_gm RFP RFN IOP ION IQP IQN VCMA VBN CMO CMG VDD VSS
 
@@ -22,17 +22,27 @@ XCPB RFN GPB cap_cmim w=44.7u l=44.7u   $ 3 pF
 XRNB GNB VGN VSS rppd w=0.5u l=39u      $ 20 kohm
 XRPB GPB CMG VSS rppd w=0.5u l=39u      $ 20 kohm
 
-* inverter halves, one NMOS and one PMOS on each output
-* Each device has its source on a rail and keeps the whole of its side of the 1.08 V supply for the
-* drain swing. The NMOS gates copy a replica's current, and the CMFB sets the PMOS gates to match it.
-XNAI ION GNA VSS VSS sg13_lv_nmos w=28u l=0.3u ng=8    $ 0.4 mA at about 14 uA/um, long for r_out
-XNAQ IQN GNA VSS VSS sg13_lv_nmos w=28u l=0.3u ng=8    $ 0.4 mA at about 14 uA/um, long for r_out
-XNBI IOP GNB VSS VSS sg13_lv_nmos w=28u l=0.3u ng=8    $ 0.4 mA at about 14 uA/um, long for r_out
-XNBQ IQP GNB VSS VSS sg13_lv_nmos w=28u l=0.3u ng=8    $ 0.4 mA at about 14 uA/um, long for r_out
-XPAI ION GPA VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um, low vdsat
-XPAQ IQN GPA VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um, low vdsat
-XPBI IOP GPB VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um, low vdsat
-XPBQ IQP GPB VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um, low vdsat
+* degenerated inverter halves, one NMOS and one PMOS on each output
+* Each device returns to its rail through its own rppd, which drops about 25 mV. The devices are wider
+* and shorter than an undegenerated half would be, to win that drop back in vdss at 1.08 V, 105 C, and
+* the degeneration brings back the r_out that the shorter channel loses. The NMOS gates copy a replica's
+* current, and the CMFB sets the PMOS gates to match it.
+XNAI ION GNA SNAI VSS sg13_lv_nmos w=40u l=0.25u ng=8   $ 0.45 mA at 11 uA/um, low vdsat
+XNAQ IQN GNA SNAQ VSS sg13_lv_nmos w=40u l=0.25u ng=8   $ 0.45 mA at 11 uA/um, low vdsat
+XNBI IOP GNB SNBI VSS sg13_lv_nmos w=40u l=0.25u ng=8   $ 0.45 mA at 11 uA/um, low vdsat
+XNBQ IQP GNB SNBQ VSS sg13_lv_nmos w=40u l=0.25u ng=8   $ 0.45 mA at 11 uA/um, low vdsat
+XPAI ION GPA SPAI VDD sg13_lv_pmos w=80u l=0.15u ng=16  $ 0.45 mA at 6 uA/um, low vdsat
+XPAQ IQN GPA SPAQ VDD sg13_lv_pmos w=80u l=0.15u ng=16  $ 0.45 mA at 6 uA/um, low vdsat
+XPBI IOP GPB SPBI VDD sg13_lv_pmos w=80u l=0.15u ng=16  $ 0.45 mA at 6 uA/um, low vdsat
+XPBQ IQP GPB SPBQ VDD sg13_lv_pmos w=80u l=0.15u ng=16  $ 0.45 mA at 6 uA/um, low vdsat
+XRNAI SNAI VSS VSS rppd w=8u l=1.5u     $ about 55 ohm, G falls by 1.7 at tt
+XRNAQ SNAQ VSS VSS rppd w=8u l=1.5u     $ about 55 ohm, G falls by 1.7 at tt
+XRNBI SNBI VSS VSS rppd w=8u l=1.5u     $ about 55 ohm, G falls by 1.7 at tt
+XRNBQ SNBQ VSS VSS rppd w=8u l=1.5u     $ about 55 ohm, G falls by 1.7 at tt
+XRPAI VDD SPAI VSS rppd w=8u l=1.5u     $ about 55 ohm, G falls by 1.7 at tt
+XRPAQ VDD SPAQ VSS rppd w=8u l=1.5u     $ about 55 ohm, G falls by 1.7 at tt
+XRPBI VDD SPBI VSS rppd w=8u l=1.5u     $ about 55 ohm, G falls by 1.7 at tt
+XRPBQ VDD SPBQ VSS rppd w=8u l=1.5u     $ about 55 ohm, G falls by 1.7 at tt
 
 * NMOS gate bias
 * A small amplifier sets VGN so that the replica carries its current with its drain at VCMA, where the
@@ -40,7 +50,8 @@ XPBQ IQP GPB VDD VDD sg13_lv_pmos w=56u l=0.2u ng=16   $ 0.4 mA at about 7 uA/um
 XMBS VBNP VBN VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2    $ two VBN units, as the CMO diode's at balance
 XMBD VBNP VBNP VDD VDD sg13_lv_pmos w=3.5u l=0.2u      $ copy of the CMO diode
 XMBC RD VBNP VDD VDD sg13_lv_pmos w=7u l=0.2u ng=2     $ 50 uA into the replica
-XMRN RD VGN VSS VSS sg13_lv_nmos w=3.5u l=0.3u         $ NMOS half over 8
+XMRN RD VGN SRN VSS sg13_lv_nmos w=5u l=0.25u         $ NMOS half over 8
+XRRN SRN VSS VSS rppd w=1u l=1.5u                       $ degeneration times 8
 XMRA RX RD RS VSS sg13_lv_nmos w=5u l=1u               $ replica drain against VCMA
 XMRB VGN VCMA RS VSS sg13_lv_nmos w=5u l=1u
 XMRL RX RX VDD VDD sg13_lv_pmos w=2u l=0.5u            $ mirror load
@@ -64,6 +75,7 @@ XMFL FB FB VDD VDD sg13_lv_pmos w=3.5u l=0.2u          $ mirror diode, drain nea
 XMFM CMO FB VDD VDD sg13_lv_pmos w=3.5u l=0.2u         $ returns the other half into CMO
 XTF FS VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=4 $ pair tail
 XMFF CMO VBN VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2     $ two VBN units
-XMDI CMO CMO VDD VDD sg13_lv_pmos w=3.5u l=0.2u        $ PMOS half over 16
+XMDI CMO CMO SDI VDD sg13_lv_pmos w=5u l=0.15u         $ PMOS half over 16
+XRDI VDD SDI VSS rppd w=0.5u l=1.5u                     $ degeneration times 16
 
 .ends tomquad_gm
