@@ -35,7 +35,7 @@ and every row runs on its extracted netlist.
 
 | Cell | File | Function | MOS |
 |---|---|---|---|
-| tomquad_gm | cells/tomquad_gm.sp | complementary inverter halves with split I and Q drains, replica-biased NMOS gates, CMFB on the PMOS gates, 20 kohm termination | 24 |
+| tomquad_gm | cells/tomquad_gm.sp | complementary inverter halves with rppd source degeneration (about 55 ohm, 25 mV) and split I and Q drains, replica-biased NMOS gates, CMFB on the PMOS gates, 20 kohm termination | 24 |
 | tomquad_array | cells/tomquad_array.sp, layout/tomquad_array.tcl | coupling capacitors, four paths of two banks of four 0.75 pF units, bottom-plate selection, EV cross-connection | 200 |
 | tomquad_phasegen | cells/tomquad_phasegen.sp | input inverter, slew-rate duty adjuster, CK/CKB splitter and tapered drivers, divide-by-two, phase drivers | 144 |
 | tomquad_sequencer | cells/tomquad_sequencer.sp | four Johnson counters, select decode, bank lines released by the phase edges, EV, RST and a latched STRB | 434 |
@@ -238,8 +238,9 @@ Besides the open rows, these targets of the block plan are not met and are not r
 the array input carried C_p = 0.96 to 0.98 pF against the 0.5 pF budget on the schematic (array bench),
 and the drawn array adds about 0.11 pF of input wiring to that, which costs conversion gain and most of the
 noise figure; the two banks differ by up to 5.18 mV with a -15 dBm carrier at ss_hot (compress, .ci/run on
-0489928); the Gm's r_out is 2.61 kohm at tt against 2.7 kohm and its imbalance between the
-PMOS and NMOS halves reaches -2.4 % at ff_cold against 0.5 % (gm bench, doc/notes/gm-inverter-halves.md); the phase edges reach 44 ps at the slow corners against 20 to 40 ps
+0489928); the degenerated Gm's r_out is 2.27 kohm at tt against 2.7 kohm, its C_p reaches 204 fF at ff_cold against
+0.13 pF, and its imbalance between the PMOS and NMOS halves reaches -2.0 % at ss_cold against 0.5 % (gm
+bench, doc/notes/gm-inverter-halves.md); the phase edges reach 44 ps at the slow corners against 20 to 40 ps
 (phasegen bench). Their notes are in doc/notes/.
 
 ## Layout of the repository

@@ -15,21 +15,54 @@ gave 52 mV (NMOS) and 111 mV (PMOS) with only 0.1 V of swing.
 
 ## Design
 
-Each output now has one NMOS and one PMOS with their sources on the rails, driven by the same input
-through their own 3 pF coupling capacitors. The I and Q halves no longer share a source, so a Q half's
-noise stays off the I outputs, and there are no tails or degeneration resistors to add noise. The
-complementary pair is linear to first order in the drain current, so the degeneration is not needed
-for compression (the gm bench reads +0.11 dB at ss_hot and +0.17 dB at tt at -15 dBm).
+Each output has one NMOS and one PMOS, each returned to its rail through its own rppd source
+resistor and driven by the same input through its own 3 pF coupling capacitor. Side A (RFP) and
+side B (RFN) form the differential pair, and the CMFB sets the common mode. The I and Q halves share
+no source, so a Q half's noise stays off the I outputs.
 
 | Device | Size | Bias at tt |
 |---|---|---|
-| NMOS half (8) | 28/0.3 um, 8 fingers | 0.4 mA, 14 uA/um |
-| PMOS half (8) | 56/0.2 um, 16 fingers | 0.4 mA, 7 uA/um |
+| NMOS half (8) | 40/0.25 um, 8 fingers | 0.48 mA, 12 uA/um |
+| PMOS half (8) | 80/0.15 um, 16 fingers | 0.48 mA, 6 uA/um |
+| source resistor (16) | rppd 8/1.5 um, about 55 ohm | 25 mV |
 | coupling capacitors (4) | 3 pF | |
 
-The NMOS gates take VGN from a replica (one finger of a half, 50 uA). The PMOS gates take CMO from the
-CMFB, whose diode is one PMOS finger, so the loop sets the PMOS current to the NMOS current at the
-drain level that CMS reports.
+The NMOS gates take VGN from a replica (one finger of a half with eight times the source resistor,
+50 uA). The PMOS gates take CMO from the CMFB, whose diode is one PMOS finger with sixteen times the
+source resistor, so the loop sets the PMOS current to the NMOS current at the drain level that CMS
+reports.
+
+## Source degeneration
+
+The first inverter-half cut had its sources directly on the rails (commit ddd9c52). It met the margin,
+but the pair was no longer degenerated, and the fault of degeneration resistors at a quarter of their
+value had nothing to act on. We put one rppd in each device's source again.
+
+The resistor's drop comes straight off the margin, and the PMOS margin at ss_hot was 0.152 V, so the
+devices had to gain vdss first. A single device at 0.4 mA, ss_hot, with its drain 0.385 V from its rail
+(scratch sweep) gave these margins:
+
+| NMOS | margin | gm | PMOS | margin | gm |
+|---|---|---|---|---|---|
+| 28/0.3 um | 0.165 V | 3.32 mS | 56/0.2 um | 0.149 V | 3.22 mS |
+| 40/0.25 um | 0.193 V | 4.03 mS | 80/0.15 um | 0.184 V | 4.22 mS |
+
+The wider and shorter devices win about 30 mV, which pays for a 25 mV drop. Their gate area is only
+7 to 19 % larger, and the degeneration bootstraps part of Cgs, so the match peak stays at 2.40 to
+2.50 GHz. Doubling the old devices' width at their old lengths instead moved the peak to 2.06 GHz
+(S11 -3.4 dB at ss_hot) and was dropped.
+
+The resistors cut G at tt from 6.06 mS (same devices, no resistors) to 3.65 mS, and raise r_out from
+1.41 to 2.27 kohm. With the resistors at a quarter of their value (scratch copy of the gm bench, tt)
+G is 4.86 mS, r_out 1.73 kohm, the -15 dBm figure -0.04 dB and HD3 -53.3 dBc, so that fault moves the
+gain by 2.5 dB. Note that the third-order term changes sign between no degeneration (+0.28 dB
+expansion, HD3 -40.8 dBc) and the full value (-0.26 dB compression, HD3 -44.1 dBc), and passes
+through zero near a quarter of the value. We keep the full value for G, r_out and C_p, not for the
+third order: at a quarter, r_out C_u falls to 1.30 ns and C_p rises to 195 fF.
+
+The sixteen resistors make 10.4 to 10.9 % of the differential output noise at the carrier, and the
+source's share falls from 40.9 to 38.9 % at tt (0.2 dB more noise from this stage). The gm bench
+fails unless all eight resistors of the outputs appear in the .noise contributions.
 
 ## Failures on the way
 
@@ -64,16 +97,27 @@ signoff runs.
 
 ## Figures
 
-Schematic, gm and cmfb benches (`signoff sim`), with the outputs held at VCMA for G, r_out, C_p and the
-margins, and one array unit on each output for S11. The margin is the least over the eight halves and
-the three drain levels.
+Schematic, gm and cmfb benches (`signoff sim`), with the outputs held at VCMA for G, r_out, C_p, the
+margins, HD3 and noise, and one array unit on each output for S11. The margin is the least over the
+sixteen devices and the three drain levels, and counts the resistor's drop. HD3 is that of the
+differential output current at -15 dBm, and the noise share is the degeneration resistors' part of the
+differential output noise at 2.4 GHz.
 
-| Corner | G | r_out | r_out C_u | C_p | least margin | NMOS low / PMOS high | compression | S11 | Gm power | imbalance | CMFB margin | drain error |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.94 mS | 2.61 kohm | 1.96 ns | 124 fF | 0.237 V | 0.259 / 0.237 V | +0.17 dB | -18.9 dB | 2.34 mW | -1.9 % | 64 deg | -1.9 mV |
-| ss_hot | 3.18 mS | 2.91 kohm | 2.18 ns | 102 fF | 0.152 V | 0.168 / 0.152 V | +0.11 dB | -12.2 dB | 1.91 mW | -1.3 % | 69 deg | -1.6 mV |
-| ss_cold | 4.00 mS | 2.61 kohm | 1.96 ns | 115 fF | 0.215 V | 0.234 / 0.215 V | +0.24 dB | -12.2 dB | 1.77 mW | -1.2 % | 61 deg | -1.0 mV |
-| ff_cold | 4.82 mS | 2.31 kohm | 1.73 ns | 154 fF | 0.318 V | 0.341 / 0.318 V | +0.23 dB | -18.9 dB | 2.87 mW | -2.4 % | 60 deg | -2.1 mV |
+| Corner | G | r_out | C_p | least margin (NMOS / PMOS) | compression | HD3 | S11 | Gm power | imbalance | CMFB margin | noise share |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.65 mS | 2.27 kohm | 170 fF | 0.256 / 0.242 V | -0.26 dB | -44.1 dBc | -34.8 dB | 2.40 mW | +1.1 % | 75 deg | 10.4 % |
+| ss_hot | 3.05 mS | 2.50 kohm | 143 fF | 0.172 / 0.161 V | -0.20 dB | -46.4 dBc | -16.5 dB | 1.95 mW | +0.8 % | 80 deg | 10.5 % |
+| ss_cold | 3.59 mS | 2.37 kohm | 158 fF | 0.229 / 0.222 V | -0.38 dB | -40.4 dBc | -17.7 dB | 1.76 mW | -2.0 % | 71 deg | 10.9 % |
+| ff_cold | 4.32 mS | 2.05 kohm | 204 fF | 0.335 / 0.320 V | -0.34 dB | -42.2 dBc | -14.3 dB | 2.96 mW | +1.1 % | 70 deg | 10.5 % |
+
+The undegenerated cut (ddd9c52) had, in the same order, G 3.94 / 3.18 / 4.00 / 4.82 mS, r_out
+2.61 / 2.91 / 2.61 / 2.31 kohm, C_p 124 / 102 / 115 / 154 fF, least margin 0.237 / 0.152 / 0.215 /
+0.318 V, compression +0.17 / +0.11 / +0.24 / +0.23 dB, power 2.34 / 1.91 / 1.77 / 2.87 mW and CMFB
+margin 64 / 69 / 61 / 60 degrees. Its HD3 was -42.9 dBc at tt and -46.6 dBc at ss_hot (scratch copy
+of the present gm bench). The CMFB loop gain is 19 to 23 dB, and the drain error 1.6 mV at most.
+
+The chain figures below (noise and compress benches) were taken with the undegenerated cut and have
+not been rerun.
 
 The noise bench at tt (`signoff sim`, this branch's extracted second-cut array) gives f_term 0.61 and
 f_gm 11.2, against 0.61 and 25.3 for the old Gm, and the I halves make 96 % of f_gm. The higher G and
@@ -89,9 +133,11 @@ third array cut, whose drain swing is larger.
 
 ## Open
 
-r_out is 2.61 kohm at tt (1.96 ns) against 2.7 kohm, and C_p is 154 fF at ff_cold against 0.13 pF. The
-PMOS margin at ss_hot, 0.152 V, is only just above 0.15 V, and vdss leaves little room: a lower current
-density buys margin only with more gate and drain capacitance.
+The degeneration costs r_out and C_p: r_out is 2.27 kohm at tt (1.70 ns with C_u) against 2.7 kohm,
+and C_p is 170 fF at tt and 204 fF at ff_cold against 0.13 pF, both worse than the undegenerated cut.
+The -15 dBm figure has turned from a small expansion into a compression of 0.2 to 0.4 dB, and HD3 is
+about 1 dB better than the undegenerated cut at tt and no better at ss_hot. The chain's noise,
+compress and gain rows must be rerun with the third array cut and this Gm.
 
 The follower's current sources were tried with rppd degeneration (about 60 mV at 0.5 mA). In a scratch
 run of the noise bench's follower part at tt, the follower noise on OIP - OIN fell from 1.19e-8 to
