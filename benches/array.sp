@@ -1,169 +1,221 @@
-tomquad array: series switch resistance, carried capacitance on the array input and reset residue
-.param settle=25n
-.csparam settle=25n
+tomquad array: series switch resistance, carried and path node capacitance, and reset residue
+.param settle=10n
+.csparam settle=10n
+.include lib/tomquad_match.sp
 
-* one bank alone for the series path: BANK, unit 0, SEL and PHASE on
+* one side alone for the series path: W and unit 0's SEL on
 Vrin rin 0 dc 0.1
 Vron ron 0 {vdd}
 Vroff roff 0 0
-Vrbank rbank 0 {vdd}
 Vrvref rvref 0 0.1
-Xrbank rin rshare ron ron roff roff roff rbank roff roff roff rvref 0 tomquad_array_bank
+Xrside rin rvref ron ron roff roff roff roff roff roff roff roff roff roff rvref 0 tomquad_array_side
 
-* unit and coupling capacitors alone, charged by a ramp
-Vunit unit 0 PWL(0 0 1n 1)
+* unit and coupling capacitors alone
+Vunit unit 0 dc 0 ac 1
 Xunit unit 0 cap_cmim w=22.36u l=22.36u
-Vcoupling coupling 0 PWL(0 0 1n 1)
+Vcoupling coupling 0 dc 0 ac 1
 Xcoupling coupling 0 cap_cmim w=51.6u l=51.6u
 
-* whole array on the Gm and its bias, the I lines driven by the bench
+* whole array on the Gm, its bias and the bench's match, as in the chain
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100u
 Xbias ibias vcma vbn vref vdd 0 tomquad_bias
+Rsourcep srcp 0 50
+Rsourcen srcn 0 50
+Xmatch srcp srcn rfp rfn tomquad_match
 Xgm rfp rfn iop ion iqp iqn vcma vbn cmfb cmfb vdd 0 tomquad_gm
 Cwiop iop 0 50f
 Cwion ion 0 50f
 Cwiqp iqp 0 50f
 Cwiqn iqn 0 50f
-Xarray iop ion iqp iqn p0 0 p180 0
-+ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
-+ 0 0 0 0 0 0 0 0
-+ sel180_0 sel180_1 sel180_2 sel180_3 sel180_4 sel180_5 sel180_6 sel180_7
-+ 0 0 0 0 0 0 0 0
-+ banka bankb 0 0 banka bankb 0 0
-+ evia start 0 0 rstia start 0 0
-+ xip xin xqp xqn start vref 0 tomquad_array
 
-* Every I bank is reset up to 0.8 ns with both banks on the input and their plates parked. Bank B
-* leaves at 0.9 ns, and unit 1 of each bank A stays selected with the windows open. The drains then
-* take about 25 ns to return to their level through the Gm's output resistance and CMFB. After that,
-* a 50 fC step into the drain gives C_p, the P0 window takes a sample, and bank A is shared and
-* reset.
-Vstart start 0 PWL(0 {vdd} 0.8n {vdd} 0.83n 0)
-Vsel0_1 sel0_1 0 {vdd}
-Vsel180_1 sel180_1 0 {vdd}
-Vsel0_0 sel0_0 0 0
-Vsel0_2 sel0_2 0 0
-Vsel0_3 sel0_3 0 0
-Vsel0_4 sel0_4 0 0
-Vsel0_5 sel0_5 0 0
-Vsel0_6 sel0_6 0 0
-Vsel0_7 sel0_7 0 0
-Vsel180_0 sel180_0 0 0
-Vsel180_2 sel180_2 0 0
-Vsel180_3 sel180_3 0 0
-Vsel180_4 sel180_4 0 0
-Vsel180_5 sel180_5 0 0
-Vsel180_6 sel180_6 0 0
-Vsel180_7 sel180_7 0 0
-Vp0 p0 0 PWL(0 0 {settle+1.3n} 0 {settle+1.33n} {vdd} {settle+1.9n} {vdd} {settle+1.93n} 0)
-Vp180 p180 0 0
-Vbanka banka 0 PWL(0 {vdd} {settle+2.6n} {vdd} {settle+2.63n} 0)
-Vbankb bankb 0 PWL(0 {vdd} 0.9n {vdd} 0.93n 0 {settle+2.7n} 0 {settle+2.73n} {vdd})
-Vevia evia 0 PWL(0 {vdd} 0.8n {vdd} 0.83n 0 {settle+2.9n} 0 {settle+2.93n} {vdd})
-Vrstia rstia 0 PWL(0 {vdd} 0.8n {vdd} 0.83n 0 {settle+4.3n} 0 {settle+4.4n} {vdd} {settle+5.45n} {vdd} {settle+5.55n} 0)
-Istep 0 iop PULSE(0 1m {settle+1.2n} 10p 10p 40p 1)
-Isamplep 0 iop PULSE(0 2m {settle+1.5n} 10p 10p 40p 1)
-Isamplen 0 ion PULSE(0 0.6m {settle+1.5n} 10p 10p 40p 1)
+* The I and Q pairs get the same lines: P0 and P90 lead, P180 and P270 lag.
+Xarray iop ion iqp iqn lead lead lag lag
++ 0 lead_1 lead_2 0 0 0 0 0
++ 0 lead_1 lead_2 0 0 0 0 0
++ 0 lag_1 lag_2 0 0 0 0 0
++ 0 lag_1 lag_2 0 0 0 0 0
++ eva evb eva evb clear clear
++ xip xin xqp xqn rstq vref 0 tomquad_array
+
+* Every unit and the share nodes start at VREF. The leading path takes a sample into unit 1 and the
+* lagging path one into its unit 1 in the next window, so the array input carries the first into the
+* second. Each path node then meets unit 2, still at VREF, with its window closed, which gives the
+* path node's share of the last sample. Bank A is then shared and cleared with EV still on.
+Vrstq rstq 0 PWL(0 {vdd} 0.5n {vdd} 0.53n 0)
+Vevb evb 0 PWL(0 {vdd} {settle} {vdd} {settle+30p} 0)
+Veva eva 0 PWL(0 {vdd} {settle} {vdd} {settle+30p} 0 {settle+4.7n} 0 {settle+4.73n} {vdd}
++ {settle+7.2n} {vdd} {settle+7.23n} 0)
+Vclear clear 0 PWL(0 {vdd} {settle+4.4n} {vdd} {settle+4.43n} 0 {settle+6.0n} 0 {settle+6.03n} {vdd})
+Vlead1 lead_1 0 PWL(0 0 {settle+1.0n} 0 {settle+1.03n} {vdd} {settle+2.1n} {vdd} {settle+2.13n} 0)
+Vlead lead 0 PWL(0 0 {settle+1.3n} 0 {settle+1.33n} {vdd} {settle+1.9n} {vdd} {settle+1.93n} 0)
+Vlag1 lag_1 0 PWL(0 0 {settle+1.6n} 0 {settle+1.63n} {vdd} {settle+2.9n} {vdd} {settle+2.93n} 0)
+Vlag lag 0 PWL(0 0 {settle+1.95n} 0 {settle+1.98n} {vdd} {settle+2.55n} {vdd} {settle+2.58n} 0)
+Vlead2 lead_2 0 PWL(0 0 {settle+3.2n} 0 {settle+3.23n} {vdd} {settle+3.8n} {vdd} {settle+3.83n} 0)
+Vlag2 lag_2 0 PWL(0 0 {settle+3.9n} 0 {settle+3.93n} {vdd} {settle+4.5n} {vdd} {settle+4.53n} 0)
+Isampleip 0 iop PWL(0 0 {settle+1.5n} 0 {settle+1.51n} 2m {settle+1.55n} 2m {settle+1.56n} 0
++ {settle+2.15n} 0 {settle+2.16n} 0.6m {settle+2.2n} 0.6m {settle+2.21n} 0)
+Isampleqp 0 iqp PWL(0 0 {settle+1.5n} 0 {settle+1.51n} 2m {settle+1.55n} 2m {settle+1.56n} 0
++ {settle+2.15n} 0 {settle+2.16n} 0.6m {settle+2.2n} 0.6m {settle+2.21n} 0)
+Isamplein 0 ion PWL(0 0 {settle+1.5n} 0 {settle+1.51n} 0.6m {settle+1.55n} 0.6m {settle+1.56n} 0
++ {settle+2.15n} 0 {settle+2.16n} 2m {settle+2.2n} 2m {settle+2.21n} 0)
+Isampleqn 0 iqn PWL(0 0 {settle+1.5n} 0 {settle+1.51n} 0.6m {settle+1.55n} 0.6m {settle+1.56n} 0
++ {settle+2.15n} 0 {settle+2.16n} 2m {settle+2.2n} 2m {settle+2.21n} 0)
+
+* probe for the carried capacitance, off in the transient
+Iprobe 0 iop dc 0 ac 1
 
 .control
 set num_threads=1
 
-* series path at VREF and 0.15 V either side: the channel resistances of BANK at that level and of SEL
-* and PHASE at VSS, from their conductance at zero drain-source voltage. The unit's own 55 mohm is left
-* out.
+* series path at VREF and 0.15 V either side, from the conductance of W and SEL at zero drain-source
+* voltage, both at the input's level
 op
 let vref_level = v(vref)
+set vref_level = "$&vref_level"
 echo "vref_v = $&vref_level"
 let drain_op = v(iop)
-set drain_op = "$&drain_op"
-let level = vref_level - 0.15
-set low = "$&level"
-let level = vref_level
-set mid = "$&level"
-let level = vref_level + 0.15
-set high = "$&level"
-let select = 1/@n.xrbank.xu0.xmsel.nsg13_lv_nmos[gds]
-let phase = 1/@n.xrbank.xmphase.nsg13_lv_nmos[gds]
-echo "select_ohm = $&select"
-echo "phase_ohm = $&phase"
-set select = "$&select"
-set phase = "$&phase"
-
-alter vrin dc = $low
+echo "drain_op_v = $&drain_op"
+let input = $vref_level - 0.15
+alter vrin dc = $&input
 op
-let bank_low = 1/@n.xrbank.xmbank.nsg13_lv_nmos[gds]
-let series_low = bank_low + $select + $phase
-echo "bank_low_ohm = $&bank_low"
-echo "series_low_ohm = $&series_low"
-
-alter vrin dc = $mid
+let window = 1/@n.xrside.xmw.nsg13_lv_nmos[gds]
+let select = 1/@n.xrside.xu0.xmsel.nsg13_lv_nmos[gds]
+let series = window + select
+echo "window_low_ohm = $&window"
+echo "series_low_ohm = $&series"
+let input = $vref_level
+alter vrin dc = $&input
 op
-let bank_mid = 1/@n.xrbank.xmbank.nsg13_lv_nmos[gds]
-let series_mid = bank_mid + $select + $phase
-echo "bank_mid_ohm = $&bank_mid"
-echo "series_mid_ohm = $&series_mid"
-
-alter vrin dc = $high
+let window = 1/@n.xrside.xmw.nsg13_lv_nmos[gds]
+let select = 1/@n.xrside.xu0.xmsel.nsg13_lv_nmos[gds]
+let series = window + select
+echo "window_mid_ohm = $&window"
+echo "select_mid_ohm = $&select"
+echo "series_mid_ohm = $&series"
+let input = $vref_level + 0.15
+alter vrin dc = $&input
 op
-let bank_high = 1/@n.xrbank.xmbank.nsg13_lv_nmos[gds]
-let series_high = bank_high + $select + $phase
-echo "bank_high_ohm = $&bank_high"
-echo "series_high_ohm = $&series_high"
+let window = 1/@n.xrside.xmw.nsg13_lv_nmos[gds]
+let select = 1/@n.xrside.xu0.xmsel.nsg13_lv_nmos[gds]
+let series = window + select
+echo "window_high_ohm = $&window"
+echo "series_high_ohm = $&series"
 
-* carried capacitance, total and the part behind C_c, and the reset residue while RST is still on
-tran 5p 31.1n
-let step_start = settle + 1.19n
-let step_end = settle + 1.28n
-let shared = settle + 4.25n
-let reset_end = settle + 5.44n
-let released = settle + 6.0n
-meas tran unit_current avg i(vunit) from=0.2n to=0.8n
-let unit = -unit_current*1e-9
-let unit_pf = unit*1e12
-echo "unit_pf = $&unit_pf"
-meas tran coupling_current avg i(vcoupling) from=0.2n to=0.8n
-let coupling = -coupling_current*1e-9
-meas tran input_before find v(xarray.aip) at=step_start
-meas tran input_after find v(xarray.aip) at=step_end
-meas tran drain_before find v(iop) at=step_start
-meas tran drain_after find v(iop) at=step_end
-let input_step = input_after - input_before
-let coupling_step = (drain_after - drain_before) - input_step
-if input_step gt 1m
-  let cp = 50f/input_step*1e12
-  let cp_array = coupling*coupling_step/input_step*1e12
-  echo "cp_pf = $&cp"
-  echo "cp_array_side_pf = $&cp_array"
-else
-  echo "cp_pf = none, the charge step did not reach the array input"
-end
-meas tran drain_level find v(iop) at=step_start
-let drain_shift = (drain_level - $drain_op)*1000
+* Carried capacitance C_A at 2.4 GHz with both windows closed: the array input's own admittance and
+* the drain's behind C_c, solved from the node voltages for a unit current into the drain. The hold
+* switches are on at the operating point, so the floating nodes have a level; their gates add about
+* 1 fF.
+ac lin 1 2.4g 2.4g
+let omega = 2*pi*2.4g
+let unit_y = -i(vunit)
+let coupling_y = -i(vcoupling)
+let drain_v = v(iop)
+let input_v = v(xarray.aip)
+let input_y = coupling_y*(drain_v - input_v)/input_v
+let drain_y = (1 - coupling_y*(drain_v - input_v))/drain_v
+let carried_y = input_y + coupling_y*drain_y/(coupling_y + drain_y)
+let unit_c = imag(unit_y)/omega
+let coupling_c = imag(coupling_y)/omega
+let input_c = imag(input_y)/omega
+let drain_c = imag(drain_y)/omega
+let carried_c = imag(carried_y)/omega
+let drain_r = 1/real(drain_y)
+let figure = real(unit_c)*1e12
+echo "unit_pf = $&figure"
+let figure = real(coupling_c)*1e12
+echo "coupling_pf = $&figure"
+let figure = real(input_c)*1e12
+echo "input_own_pf = $&figure"
+let figure = real(drain_c)*1e12
+echo "drain_pf = $&figure"
+let figure = real(drain_r)
+echo "drain_ohm = $&figure"
+let figure = real(carried_c)*1e12
+echo "carried_pf = $&figure"
+let unit_pf = real(unit_c)*1e12
+set unit_pf = "$&unit_pf"
+
+* samples, path node shares and the clear
+let stop = settle + 8n
+tran 5p $&stop
+let t0 = settle
+let at = t0 - 0.1n
+meas tran drain_level find v(iop) at=$&at
+meas tran input_level find v(xarray.aip) at=$&at
 echo "drain_v = $&drain_level"
-echo "drain_shift_mv = $&drain_shift"
+echo "input_v = $&input_level"
 
-meas tran ip_before find v(xip) at=shared
-meas tran in_before find v(xin) at=shared
-meas tran ref_before find v(vref) at=shared
-meas tran ip_after find v(xip) at=reset_end
-meas tran in_after find v(xin) at=reset_end
-meas tran ref_after find v(vref) at=reset_end
-meas tran ip_released find v(xip) at=released
-meas tran in_released find v(xin) at=released
-let dm_before = ip_before - in_before
-let cm_before = (ip_before + in_before)/2 - ref_before
-let dm_after = ip_after - in_after
-let cm_after = (ip_after + in_after)/2 - ref_after
-let dm_sample = dm_before*1000
-let cm_sample = cm_before*1000
-let residue_dm = 100*dm_after/dm_before
-let residue_cm = 100*cm_after/cm_before
-let offset = ((ip_released + in_released)/2 - ref_after)*1000
-echo "share_differential_mv = $&dm_sample"
-echo "share_common_mv = $&cm_sample"
-echo "residue_differential_pct = $&residue_dm"
-echo "residue_common_pct = $&residue_cm"
-echo "reset_offset_mv = $&offset"
+* path node capacitance from the differential part of the share between the path node and unit 2,
+* which cancels the select's own charge
+foreach path 0 180 90 270
+  if ($path eq 0) | ($path eq 90)
+    let before = t0 + 2.3n
+    let after = t0 + 3.7n
+  else
+    let before = t0 + 3.1n
+    let after = t0 + 4.4n
+  end
+  meas tran node_p_before find v(xarray.xp{$path}p.path) at=$&before
+  meas tran node_n_before find v(xarray.xp{$path}n.path) at=$&before
+  meas tran node_p_after find v(xarray.xp{$path}p.path) at=$&after
+  meas tran node_n_after find v(xarray.xp{$path}n.path) at=$&after
+  let sample = node_p_before - node_n_before
+  let kept = (node_p_after - node_n_after)/sample
+  let node_pf = $unit_pf*kept/(1 - kept)
+  let figure = sample*1000
+  echo "path_sample_{$path}_mv = $&figure"
+  echo "path_carry_{$path} = $&kept"
+  echo "path_node_{$path}_pf = $&node_pf"
+end
+
+* Reset residue: the leading path's sampled unit against the shared sample, differential and common
+* mode, at the end of the clear with EV still on. The offset is the unit's level against VREF after
+* EV has opened.
+let shared = t0 + 5.9n
+let cleared = t0 + 7.15n
+let released = t0 + 7.6n
+meas tran p_shared find v(xip) at=$&shared
+meas tran n_shared find v(xin) at=$&shared
+meas tran ref_shared find v(vref) at=$&shared
+meas tran p_cleared find v(xarray.xp0p.xu1.top) at=$&cleared
+meas tran n_cleared find v(xarray.xp0n.xu1.top) at=$&cleared
+meas tran ref_cleared find v(vref) at=$&cleared
+meas tran p_released find v(xarray.xp0p.xu1.top) at=$&released
+meas tran n_released find v(xarray.xp0n.xu1.top) at=$&released
+meas tran ref_released find v(vref) at=$&released
+let dm_shared = p_shared - n_shared
+let cm_shared = (p_shared + n_shared)/2 - ref_shared
+let figure = dm_shared*1000
+echo "share_differential_i_mv = $&figure"
+let figure = cm_shared*1000
+echo "share_common_i_mv = $&figure"
+let figure = 100*(p_cleared - n_cleared)/dm_shared
+echo "residue_differential_i_pct = $&figure"
+let figure = 100*((p_cleared + n_cleared)/2 - ref_cleared)/cm_shared
+echo "residue_common_i_pct = $&figure"
+let figure = ((p_released + n_released)/2 - ref_released)*1000
+echo "reset_offset_i_mv = $&figure"
+meas tran p_shared find v(xqp) at=$&shared
+meas tran n_shared find v(xqn) at=$&shared
+meas tran ref_shared find v(vref) at=$&shared
+meas tran p_cleared find v(xarray.xp90p.xu1.top) at=$&cleared
+meas tran n_cleared find v(xarray.xp90n.xu1.top) at=$&cleared
+meas tran ref_cleared find v(vref) at=$&cleared
+meas tran p_released find v(xarray.xp90p.xu1.top) at=$&released
+meas tran n_released find v(xarray.xp90n.xu1.top) at=$&released
+meas tran ref_released find v(vref) at=$&released
+let dm_shared = p_shared - n_shared
+let cm_shared = (p_shared + n_shared)/2 - ref_shared
+let figure = dm_shared*1000
+echo "share_differential_q_mv = $&figure"
+let figure = cm_shared*1000
+echo "share_common_q_mv = $&figure"
+let figure = 100*(p_cleared - n_cleared)/dm_shared
+echo "residue_differential_q_pct = $&figure"
+let figure = 100*((p_cleared + n_cleared)/2 - ref_cleared)/cm_shared
+echo "residue_common_q_pct = $&figure"
+let figure = ((p_released + n_released)/2 - ref_released)*1000
+echo "reset_offset_q_mv = $&figure"
 .endc
 .end

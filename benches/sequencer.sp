@@ -1,6 +1,6 @@
-tomquad sequencer: bank, park, evaluate and reset gaps and the strobe position, on the array's lines
+tomquad sequencer: select, share and clear timing and the strobe position, on the array's lines
 
-* phase generator, sequencer and array, the Gm drains held at a fixed level
+* phase generator, sequencer and array, the Gm drains held at their level
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100u
 Xbias ibias vcma vbn vref vdd 0 tomquad_bias
@@ -18,235 +18,380 @@ Xseq p0 p90 p180 p270 rstq
 + sel90_0 sel90_1 sel90_2 sel90_3 sel90_4 sel90_5 sel90_6 sel90_7
 + sel180_0 sel180_1 sel180_2 sel180_3 sel180_4 sel180_5 sel180_6 sel180_7
 + sel270_0 sel270_1 sel270_2 sel270_3 sel270_4 sel270_5 sel270_6 sel270_7
-+ bank0_a bank0_b bank90_a bank90_b bank180_a bank180_b bank270_a bank270_b
-+ evia evib evqa evqb rstia rstib rstqa rstqb strb vdd 0 tomquad_sequencer
++ evia evib evqa evqb cleari clearq strb vdd 0 tomquad_sequencer
 Cstrb strb 0 100f
-Vdrain drain 0 0.45
+Vdrain drain 0 {vdd/2}
 Xarray drain drain drain drain p0 p90 p180 p270
 + sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 sel0_6 sel0_7
 + sel90_0 sel90_1 sel90_2 sel90_3 sel90_4 sel90_5 sel90_6 sel90_7
 + sel180_0 sel180_1 sel180_2 sel180_3 sel180_4 sel180_5 sel180_6 sel180_7
 + sel270_0 sel270_1 sel270_2 sel270_3 sel270_4 sel270_5 sel270_6 sel270_7
-+ bank0_a bank0_b bank90_a bank90_b bank180_a bank180_b bank270_a bank270_b
-+ evia evib evqa evqb rstia rstib rstqa rstqb
++ evia evib evqa evqb cleari clearq
 + xip xin xqp xqn rstq vref 0 tomquad_array
 
-.tran 10p 30n
+.save v(vdd) v(p0) v(p90) v(p180) v(p270) v(evia) v(evib) v(evqa) v(evqb) v(cleari) v(clearq) v(strb)
++ v(sel0_0) v(sel0_1) v(sel0_2) v(sel0_3) v(sel0_4) v(sel0_5) v(sel0_6) v(sel0_7)
++ v(sel90_0) v(sel90_1) v(sel90_2) v(sel90_3) v(sel90_4) v(sel90_5) v(sel90_6) v(sel90_7)
++ v(sel180_0) v(sel180_1) v(sel180_2) v(sel180_3) v(sel180_4) v(sel180_5) v(sel180_6) v(sel180_7)
++ v(sel270_0) v(sel270_1) v(sel270_2) v(sel270_3) v(sel270_4) v(sel270_5) v(sel270_6) v(sel270_7)
+.tran 10p 40n
 
 .control
 set num_threads=1
-save v(vdd) v(bank0_a) v(bank0_b) v(bank90_a) v(bank90_b) v(bank180_a) v(bank180_b) v(bank270_a) v(bank270_b) v(evia) v(evib) v(evqa) v(evqb) v(rstia) v(rstib) v(rstqa) v(rstqb) v(strb)
 run
 let half = v(vdd)[0]/2
-set half = "$&half"
+let settle_level = 0.9*v(vdd)[0]
 
-* Every measure has its own name, so one that fails leaves its figure empty.
+* two whole frames after the start-up
+let start = 17.5n
+let stop = 37.5n
+let windows = 16
+let frames = 2
+let strobes = 4
+let share_i = (v(evia) + v(evib) + abs(v(evia) - v(evib)))/2
+let share_q = (v(evqa) + v(evqb) + abs(v(evqa) - v(evqb)))/2
 
-* BANK of one bank against the other's, which is its PARK, after the start-up
-meas tran a_fall_0 when v(bank0_a)=$half fall=1 td=14n
-meas tran b_rise_0 when v(bank0_b)=$half rise=1 td=a_fall_0
-meas tran b_fall_0 when v(bank0_b)=$half fall=1 td=14n
-meas tran a_rise_0 when v(bank0_a)=$half rise=1 td=b_fall_0
-let gap = (b_rise_0 - a_fall_0)*1e12
-echo "park_gap_0_a_ps = $&gap"
-let gap = (a_rise_0 - b_fall_0)*1e12
-echo "park_gap_0_b_ps = $&gap"
-meas tran a_fall_90 when v(bank90_a)=$half fall=1 td=14n
-meas tran b_rise_90 when v(bank90_b)=$half rise=1 td=a_fall_90
-meas tran b_fall_90 when v(bank90_b)=$half fall=1 td=14n
-meas tran a_rise_90 when v(bank90_a)=$half rise=1 td=b_fall_90
-let gap = (b_rise_90 - a_fall_90)*1e12
-echo "park_gap_90_a_ps = $&gap"
-let gap = (a_rise_90 - b_fall_90)*1e12
-echo "park_gap_90_b_ps = $&gap"
-meas tran a_fall_180 when v(bank180_a)=$half fall=1 td=14n
-meas tran b_rise_180 when v(bank180_b)=$half rise=1 td=a_fall_180
-meas tran b_fall_180 when v(bank180_b)=$half fall=1 td=14n
-meas tran a_rise_180 when v(bank180_a)=$half rise=1 td=b_fall_180
-let gap = (b_rise_180 - a_fall_180)*1e12
-echo "park_gap_180_a_ps = $&gap"
-let gap = (a_rise_180 - b_fall_180)*1e12
-echo "park_gap_180_b_ps = $&gap"
-meas tran a_fall_270 when v(bank270_a)=$half fall=1 td=14n
-meas tran b_rise_270 when v(bank270_b)=$half rise=1 td=a_fall_270
-meas tran b_fall_270 when v(bank270_b)=$half fall=1 td=14n
-meas tran a_rise_270 when v(bank270_a)=$half rise=1 td=b_fall_270
-let gap = (b_rise_270 - a_fall_270)*1e12
-echo "park_gap_270_a_ps = $&gap"
-let gap = (a_rise_270 - b_fall_270)*1e12
-echo "park_gap_270_b_ps = $&gap"
+* Every edge below is looked for in its own frame only, bounded by the anchor edge of that frame.
+* An edge that is not there is counted in missing_edges, which must read 0.
+let missing = 0
 
-* EV and RST of a pair against both paths' BANK lines of that bank
-meas tran ev_rise_ia when v(evia)=$half rise=1 td=14n
-let window_ia = ev_rise_ia - 1.5n
-meas tran ev_fall_ia when v(evia)=$half fall=1 td=ev_rise_ia
-meas tran rst_rise_ia when v(rstia)=$half rise=1 td=ev_rise_ia
-meas tran rst_fall_ia when v(rstia)=$half fall=1 td=rst_rise_ia
-meas tran open_ia_0 when v(bank0_a)=$half fall=1 td=window_ia
-meas tran close_ia_0 when v(bank0_a)=$half rise=1 td=ev_fall_ia
-meas tran close_rst_ia_0 when v(bank0_a)=$half rise=1 td=rst_fall_ia
-let gap = (ev_rise_ia - open_ia_0)*1e12
-echo "ev_start_gap_ia_0_ps = $&gap"
-let gap = (close_ia_0 - ev_fall_ia)*1e12
-echo "ev_end_gap_ia_0_ps = $&gap"
-let gap = (rst_rise_ia - open_ia_0)*1e12
-echo "rst_start_gap_ia_0_ps = $&gap"
-let gap = (close_rst_ia_0 - rst_fall_ia)*1e12
-echo "rst_end_gap_ia_0_ps = $&gap"
-meas tran open_ia_180 when v(bank180_a)=$half fall=1 td=window_ia
-meas tran close_ia_180 when v(bank180_a)=$half rise=1 td=ev_fall_ia
-meas tran close_rst_ia_180 when v(bank180_a)=$half rise=1 td=rst_fall_ia
-let gap = (ev_rise_ia - open_ia_180)*1e12
-echo "ev_start_gap_ia_180_ps = $&gap"
-let gap = (close_ia_180 - ev_fall_ia)*1e12
-echo "ev_end_gap_ia_180_ps = $&gap"
-let gap = (rst_rise_ia - open_ia_180)*1e12
-echo "rst_start_gap_ia_180_ps = $&gap"
-let gap = (close_rst_ia_180 - rst_fall_ia)*1e12
-echo "rst_end_gap_ia_180_ps = $&gap"
-meas tran ev_rise_ib when v(evib)=$half rise=1 td=14n
-let window_ib = ev_rise_ib - 1.5n
-meas tran ev_fall_ib when v(evib)=$half fall=1 td=ev_rise_ib
-meas tran rst_rise_ib when v(rstib)=$half rise=1 td=ev_rise_ib
-meas tran rst_fall_ib when v(rstib)=$half fall=1 td=rst_rise_ib
-meas tran open_ib_0 when v(bank0_b)=$half fall=1 td=window_ib
-meas tran close_ib_0 when v(bank0_b)=$half rise=1 td=ev_fall_ib
-meas tran close_rst_ib_0 when v(bank0_b)=$half rise=1 td=rst_fall_ib
-let gap = (ev_rise_ib - open_ib_0)*1e12
-echo "ev_start_gap_ib_0_ps = $&gap"
-let gap = (close_ib_0 - ev_fall_ib)*1e12
-echo "ev_end_gap_ib_0_ps = $&gap"
-let gap = (rst_rise_ib - open_ib_0)*1e12
-echo "rst_start_gap_ib_0_ps = $&gap"
-let gap = (close_rst_ib_0 - rst_fall_ib)*1e12
-echo "rst_end_gap_ib_0_ps = $&gap"
-meas tran open_ib_180 when v(bank180_b)=$half fall=1 td=window_ib
-meas tran close_ib_180 when v(bank180_b)=$half rise=1 td=ev_fall_ib
-meas tran close_rst_ib_180 when v(bank180_b)=$half rise=1 td=rst_fall_ib
-let gap = (ev_rise_ib - open_ib_180)*1e12
-echo "ev_start_gap_ib_180_ps = $&gap"
-let gap = (close_ib_180 - ev_fall_ib)*1e12
-echo "ev_end_gap_ib_180_ps = $&gap"
-let gap = (rst_rise_ib - open_ib_180)*1e12
-echo "rst_start_gap_ib_180_ps = $&gap"
-let gap = (close_rst_ib_180 - rst_fall_ib)*1e12
-echo "rst_end_gap_ib_180_ps = $&gap"
-meas tran ev_rise_qa when v(evqa)=$half rise=1 td=14n
-let window_qa = ev_rise_qa - 1.5n
-meas tran ev_fall_qa when v(evqa)=$half fall=1 td=ev_rise_qa
-meas tran rst_rise_qa when v(rstqa)=$half rise=1 td=ev_rise_qa
-meas tran rst_fall_qa when v(rstqa)=$half fall=1 td=rst_rise_qa
-meas tran open_qa_90 when v(bank90_a)=$half fall=1 td=window_qa
-meas tran close_qa_90 when v(bank90_a)=$half rise=1 td=ev_fall_qa
-meas tran close_rst_qa_90 when v(bank90_a)=$half rise=1 td=rst_fall_qa
-let gap = (ev_rise_qa - open_qa_90)*1e12
-echo "ev_start_gap_qa_90_ps = $&gap"
-let gap = (close_qa_90 - ev_fall_qa)*1e12
-echo "ev_end_gap_qa_90_ps = $&gap"
-let gap = (rst_rise_qa - open_qa_90)*1e12
-echo "rst_start_gap_qa_90_ps = $&gap"
-let gap = (close_rst_qa_90 - rst_fall_qa)*1e12
-echo "rst_end_gap_qa_90_ps = $&gap"
-meas tran open_qa_270 when v(bank270_a)=$half fall=1 td=window_qa
-meas tran close_qa_270 when v(bank270_a)=$half rise=1 td=ev_fall_qa
-meas tran close_rst_qa_270 when v(bank270_a)=$half rise=1 td=rst_fall_qa
-let gap = (ev_rise_qa - open_qa_270)*1e12
-echo "ev_start_gap_qa_270_ps = $&gap"
-let gap = (close_qa_270 - ev_fall_qa)*1e12
-echo "ev_end_gap_qa_270_ps = $&gap"
-let gap = (rst_rise_qa - open_qa_270)*1e12
-echo "rst_start_gap_qa_270_ps = $&gap"
-let gap = (close_rst_qa_270 - rst_fall_qa)*1e12
-echo "rst_end_gap_qa_270_ps = $&gap"
-meas tran ev_rise_qb when v(evqb)=$half rise=1 td=14n
-let window_qb = ev_rise_qb - 1.5n
-meas tran ev_fall_qb when v(evqb)=$half fall=1 td=ev_rise_qb
-meas tran rst_rise_qb when v(rstqb)=$half rise=1 td=ev_rise_qb
-meas tran rst_fall_qb when v(rstqb)=$half fall=1 td=rst_rise_qb
-meas tran open_qb_90 when v(bank90_b)=$half fall=1 td=window_qb
-meas tran close_qb_90 when v(bank90_b)=$half rise=1 td=ev_fall_qb
-meas tran close_rst_qb_90 when v(bank90_b)=$half rise=1 td=rst_fall_qb
-let gap = (ev_rise_qb - open_qb_90)*1e12
-echo "ev_start_gap_qb_90_ps = $&gap"
-let gap = (close_qb_90 - ev_fall_qb)*1e12
-echo "ev_end_gap_qb_90_ps = $&gap"
-let gap = (rst_rise_qb - open_qb_90)*1e12
-echo "rst_start_gap_qb_90_ps = $&gap"
-let gap = (close_rst_qb_90 - rst_fall_qb)*1e12
-echo "rst_end_gap_qb_90_ps = $&gap"
-meas tran open_qb_270 when v(bank270_b)=$half fall=1 td=window_qb
-meas tran close_qb_270 when v(bank270_b)=$half rise=1 td=ev_fall_qb
-meas tran close_rst_qb_270 when v(bank270_b)=$half rise=1 td=rst_fall_qb
-let gap = (ev_rise_qb - open_qb_270)*1e12
-echo "ev_start_gap_qb_270_ps = $&gap"
-let gap = (close_qb_270 - ev_fall_qb)*1e12
-echo "ev_end_gap_qb_270_ps = $&gap"
-let gap = (rst_rise_qb - open_qb_270)*1e12
-echo "rst_start_gap_qb_270_ps = $&gap"
-let gap = (close_rst_qb_270 - rst_fall_qb)*1e12
-echo "rst_end_gap_qb_270_ps = $&gap"
+* windows: exactly one select high at each window's opening and closing, and the least margin from
+* that select's 90 % rise to the opening. A path's counter steps at the close of its window, so the
+* select of a window rose after the previous close.
+foreach path 0 90 180 270
+  let worst = 1
+  let wrong = 0
+  let n = 1
+  while n le windows
+    let open = -1
+    meas tran open when v(p{$path})=$&half rise=$&n from=$&start to=$&stop
+    let previous = -1
+    let close = -1
+    if open gt 0
+      let from = open - 1.25n
+      meas tran previous when v(p{$path})=$&half fall=1 from=$&from to=$&open
+      let to = open + 1.25n
+      meas tran close when v(p{$path})=$&half fall=1 from=$&open to=$&to
+    end
+    if (open lt 0) | (previous lt 0) | (close lt 0)
+      let missing = missing + 1
+    else
+      let count_open = 0
+      let count_close = 0
+      foreach k 0 1 2 3 4 5 6 7
+        meas tran at_open find v(sel{$path}_{$k}) at=$&open
+        meas tran at_close find v(sel{$path}_{$k}) at=$&close
+        if at_open gt half
+          let count_open = count_open + 1
+          let settled = -1
+          meas tran settled when v(sel{$path}_{$k})=$&settle_level rise=1 from=$&previous to=$&close
+          if settled lt 0
+            let missing = missing + 1
+          else
+            let worst = min(worst, open - settled)
+          end
+        end
+        if at_close gt half
+          let count_close = count_close + 1
+        end
+      end
+      if (count_open ne 1) | (count_close ne 1)
+        let wrong = wrong + 1
+      end
+    end
+    let n = n + 1
+  end
+  let figure = worst*1e12
+  echo "select_margin_{$path}_ps = $&figure"
+  echo "select_count_errors_{$path} = $&wrong"
+end
 
-* strobe: the rising edge must lie inside an I and a Q share state, ahead of both resets. The
-* share state that holds it is the later of the A and B ones that start before it.
-meas tran strobe_1 when v(strb)=$half rise=1 td=14n
-let window_1 = strobe_1 - 4n
-meas tran ea_1i when v(evia)=$half rise=1 td=window_1
-meas tran eb_1i when v(evib)=$half rise=1 td=window_1
-meas tran ra_1i when v(rstia)=$half rise=1 td=window_1
-meas tran rb_1i when v(rstib)=$half rise=1 td=window_1
-let start = ea_1i
-let reset = ra_1i
-if (eb_1i lt strobe_1) & ((eb_1i gt ea_1i) | (ea_1i gt strobe_1))
-  let start = eb_1i
-  let reset = rb_1i
+* selects of one path: the least gap from a fall to the next rise, at the bank boundaries (units 3
+* to 4 and 7 to 0) and inside the banks, and the longest time that two adjacent selects are both
+* above half
+foreach path 0 90 180 270
+  let boundary = 1
+  let inside = 1
+  let overlap = 0
+  foreach k 0 1 2 3 4 5 6 7
+    let after = $k + 1
+    if after gt 7
+      let after = 0
+    end
+    set after = "$&after"
+    let both = (v(sel{$path}_{$k}) gt half) & (v(sel{$path}_{$after}) gt half)
+    meas tran overlap_time integ both from=$&start to=$&stop
+    let overlap = max(overlap, overlap_time)
+    let n = 1
+    while n le frames
+      let fall = -1
+      meas tran fall when v(sel{$path}_{$k})=$&half fall=$&n from=$&start to=$&stop
+      let rise = -1
+      if fall gt 0
+        let from = fall - 0.625n
+        let to = fall + 0.625n
+        meas tran rise when v(sel{$path}_{$after})=$&half rise=1 from=$&from to=$&to
+      end
+      if (fall lt 0) | (rise lt 0)
+        let missing = missing + 1
+      else
+        if ($k eq 3) | ($k eq 7)
+          let boundary = min(boundary, rise - fall)
+        else
+          let inside = min(inside, rise - fall)
+        end
+      end
+      let n = n + 1
+    end
+  end
+  let figure = boundary*1e12
+  echo "bank_boundary_gap_{$path}_ps = $&figure"
+  let figure = inside*1e12
+  echo "select_gap_inside_{$path}_ps = $&figure"
+  let figure = overlap*1e12
+  echo "select_overlap_{$path}_ps = $&figure"
 end
-let settle = (strobe_1 - start)*1e12
-let hold = (reset - strobe_1)*1e12
-echo "strobe_1_after_ev_i_ps = $&settle"
-echo "strobe_1_before_rst_i_ps = $&hold"
-meas tran ea_1q when v(evqa)=$half rise=1 td=window_1
-meas tran eb_1q when v(evqb)=$half rise=1 td=window_1
-meas tran ra_1q when v(rstqa)=$half rise=1 td=window_1
-meas tran rb_1q when v(rstqb)=$half rise=1 td=window_1
-let start = ea_1q
-let reset = ra_1q
-if (eb_1q lt strobe_1) & ((eb_1q gt ea_1q) | (ea_1q gt strobe_1))
-  let start = eb_1q
-  let reset = rb_1q
+
+* I pair: EV of a bank after both paths' last select of that bank has fallen, CLEAR off
+* before each EV turns on, and EV off before the bank's first select and window of its next
+* integration
+let after_select = 1
+let after_clear = 1
+let before_select = 1
+let before_window = 1
+let n = 1
+while n le frames
+  let ev_on = -1
+  meas tran ev_on when v(evia)=$&half rise=$&n from=$&start to=$&stop
+  let lag_fall = -1
+  let lead_fall = -1
+  let clear_fall = -1
+  if ev_on gt 0
+    let from = ev_on - 0.625n
+    let to = ev_on + 0.625n
+    meas tran lag_fall when v(sel180_3)=$&half fall=1 from=$&from to=$&to
+    let from = ev_on - 1.25n
+    meas tran lead_fall when v(sel0_3)=$&half fall=1 from=$&from to=$&ev_on
+    meas tran clear_fall when v(cleari)=$&half fall=1 from=$&from to=$&to
+  end
+  if (ev_on lt 0) | (lag_fall lt 0) | (lead_fall lt 0) | (clear_fall lt 0)
+    let missing = missing + 1
+  else
+    let after_select = min(after_select, ev_on - max(lag_fall, lead_fall))
+    let after_clear = min(after_clear, ev_on - clear_fall)
+  end
+  let ev_off = -1
+  meas tran ev_off when v(evia)=$&half fall=$&n from=$&start to=$&stop
+  let first_on = -1
+  let first_open = -1
+  if ev_off gt 0
+    let from = ev_off - 0.625n
+    let to = ev_off + 1.25n
+    meas tran first_on when v(sel0_0)=$&half rise=1 from=$&from to=$&to
+  end
+  if first_on gt 0
+    let to = first_on + 1.25n
+    meas tran first_open when v(p0)=$&half rise=1 from=$&first_on to=$&to
+  end
+  if (ev_off lt 0) | (first_on lt 0) | (first_open lt 0)
+    let missing = missing + 1
+  else
+    let before_select = min(before_select, first_on - ev_off)
+    let before_window = min(before_window, first_open - ev_off)
+  end
+  let n = n + 1
 end
-let settle = (strobe_1 - start)*1e12
-let hold = (reset - strobe_1)*1e12
-echo "strobe_1_after_ev_q_ps = $&settle"
-echo "strobe_1_before_rst_q_ps = $&hold"
-meas tran strobe_2 when v(strb)=$half rise=2 td=14n
-let window_2 = strobe_2 - 4n
-meas tran ea_2i when v(evia)=$half rise=1 td=window_2
-meas tran eb_2i when v(evib)=$half rise=1 td=window_2
-meas tran ra_2i when v(rstia)=$half rise=1 td=window_2
-meas tran rb_2i when v(rstib)=$half rise=1 td=window_2
-let start = ea_2i
-let reset = ra_2i
-if (eb_2i lt strobe_2) & ((eb_2i gt ea_2i) | (ea_2i gt strobe_2))
-  let start = eb_2i
-  let reset = rb_2i
+let n = 1
+while n le frames
+  let ev_on = -1
+  meas tran ev_on when v(evib)=$&half rise=$&n from=$&start to=$&stop
+  let lag_fall = -1
+  let lead_fall = -1
+  let clear_fall = -1
+  if ev_on gt 0
+    let from = ev_on - 0.625n
+    let to = ev_on + 0.625n
+    meas tran lag_fall when v(sel180_7)=$&half fall=1 from=$&from to=$&to
+    let from = ev_on - 1.25n
+    meas tran lead_fall when v(sel0_7)=$&half fall=1 from=$&from to=$&ev_on
+    meas tran clear_fall when v(cleari)=$&half fall=1 from=$&from to=$&to
+  end
+  if (ev_on lt 0) | (lag_fall lt 0) | (lead_fall lt 0) | (clear_fall lt 0)
+    let missing = missing + 1
+  else
+    let after_select = min(after_select, ev_on - max(lag_fall, lead_fall))
+    let after_clear = min(after_clear, ev_on - clear_fall)
+  end
+  let ev_off = -1
+  meas tran ev_off when v(evib)=$&half fall=$&n from=$&start to=$&stop
+  let first_on = -1
+  let first_open = -1
+  if ev_off gt 0
+    let from = ev_off - 0.625n
+    let to = ev_off + 1.25n
+    meas tran first_on when v(sel0_4)=$&half rise=1 from=$&from to=$&to
+  end
+  if first_on gt 0
+    let to = first_on + 1.25n
+    meas tran first_open when v(p0)=$&half rise=1 from=$&first_on to=$&to
+  end
+  if (ev_off lt 0) | (first_on lt 0) | (first_open lt 0)
+    let missing = missing + 1
+  else
+    let before_select = min(before_select, first_on - ev_off)
+    let before_window = min(before_window, first_open - ev_off)
+  end
+  let n = n + 1
 end
-let settle = (strobe_2 - start)*1e12
-let hold = (reset - strobe_2)*1e12
-echo "strobe_2_after_ev_i_ps = $&settle"
-echo "strobe_2_before_rst_i_ps = $&hold"
-meas tran ea_2q when v(evqa)=$half rise=1 td=window_2
-meas tran eb_2q when v(evqb)=$half rise=1 td=window_2
-meas tran ra_2q when v(rstqa)=$half rise=1 td=window_2
-meas tran rb_2q when v(rstqb)=$half rise=1 td=window_2
-let start = ea_2q
-let reset = ra_2q
-if (eb_2q lt strobe_2) & ((eb_2q gt ea_2q) | (ea_2q gt strobe_2))
-  let start = eb_2q
-  let reset = rb_2q
+let figure = after_select*1e12
+echo "ev_after_select_i_ps = $&figure"
+let figure = after_clear*1e12
+echo "ev_after_clear_i_ps = $&figure"
+let figure = before_select*1e12
+echo "ev_before_select_i_ps = $&figure"
+let figure = before_window*1e12
+echo "ev_before_window_i_ps = $&figure"
+
+* Q pair: EV of a bank after both paths' last select of that bank has fallen, CLEAR off
+* before each EV turns on, and EV off before the bank's first select and window of its next
+* integration
+let after_select = 1
+let after_clear = 1
+let before_select = 1
+let before_window = 1
+let n = 1
+while n le frames
+  let ev_on = -1
+  meas tran ev_on when v(evqa)=$&half rise=$&n from=$&start to=$&stop
+  let lag_fall = -1
+  let lead_fall = -1
+  let clear_fall = -1
+  if ev_on gt 0
+    let from = ev_on - 0.625n
+    let to = ev_on + 0.625n
+    meas tran lag_fall when v(sel270_3)=$&half fall=1 from=$&from to=$&to
+    let from = ev_on - 1.25n
+    meas tran lead_fall when v(sel90_3)=$&half fall=1 from=$&from to=$&ev_on
+    meas tran clear_fall when v(clearq)=$&half fall=1 from=$&from to=$&to
+  end
+  if (ev_on lt 0) | (lag_fall lt 0) | (lead_fall lt 0) | (clear_fall lt 0)
+    let missing = missing + 1
+  else
+    let after_select = min(after_select, ev_on - max(lag_fall, lead_fall))
+    let after_clear = min(after_clear, ev_on - clear_fall)
+  end
+  let ev_off = -1
+  meas tran ev_off when v(evqa)=$&half fall=$&n from=$&start to=$&stop
+  let first_on = -1
+  let first_open = -1
+  if ev_off gt 0
+    let from = ev_off - 0.625n
+    let to = ev_off + 1.25n
+    meas tran first_on when v(sel90_0)=$&half rise=1 from=$&from to=$&to
+  end
+  if first_on gt 0
+    let to = first_on + 1.25n
+    meas tran first_open when v(p90)=$&half rise=1 from=$&first_on to=$&to
+  end
+  if (ev_off lt 0) | (first_on lt 0) | (first_open lt 0)
+    let missing = missing + 1
+  else
+    let before_select = min(before_select, first_on - ev_off)
+    let before_window = min(before_window, first_open - ev_off)
+  end
+  let n = n + 1
 end
-let settle = (strobe_2 - start)*1e12
-let hold = (reset - strobe_2)*1e12
-echo "strobe_2_after_ev_q_ps = $&settle"
-echo "strobe_2_before_rst_q_ps = $&hold"
+let n = 1
+while n le frames
+  let ev_on = -1
+  meas tran ev_on when v(evqb)=$&half rise=$&n from=$&start to=$&stop
+  let lag_fall = -1
+  let lead_fall = -1
+  let clear_fall = -1
+  if ev_on gt 0
+    let from = ev_on - 0.625n
+    let to = ev_on + 0.625n
+    meas tran lag_fall when v(sel270_7)=$&half fall=1 from=$&from to=$&to
+    let from = ev_on - 1.25n
+    meas tran lead_fall when v(sel90_7)=$&half fall=1 from=$&from to=$&ev_on
+    meas tran clear_fall when v(clearq)=$&half fall=1 from=$&from to=$&to
+  end
+  if (ev_on lt 0) | (lag_fall lt 0) | (lead_fall lt 0) | (clear_fall lt 0)
+    let missing = missing + 1
+  else
+    let after_select = min(after_select, ev_on - max(lag_fall, lead_fall))
+    let after_clear = min(after_clear, ev_on - clear_fall)
+  end
+  let ev_off = -1
+  meas tran ev_off when v(evqb)=$&half fall=$&n from=$&start to=$&stop
+  let first_on = -1
+  let first_open = -1
+  if ev_off gt 0
+    let from = ev_off - 0.625n
+    let to = ev_off + 1.25n
+    meas tran first_on when v(sel90_4)=$&half rise=1 from=$&from to=$&to
+  end
+  if first_on gt 0
+    let to = first_on + 1.25n
+    meas tran first_open when v(p90)=$&half rise=1 from=$&first_on to=$&to
+  end
+  if (ev_off lt 0) | (first_on lt 0) | (first_open lt 0)
+    let missing = missing + 1
+  else
+    let before_select = min(before_select, first_on - ev_off)
+    let before_window = min(before_window, first_open - ev_off)
+  end
+  let n = n + 1
+end
+let figure = after_select*1e12
+echo "ev_after_select_q_ps = $&figure"
+let figure = after_clear*1e12
+echo "ev_after_clear_q_ps = $&figure"
+let figure = before_select*1e12
+echo "ev_before_select_q_ps = $&figure"
+let figure = before_window*1e12
+echo "ev_before_window_q_ps = $&figure"
+
+* strobe: each rise lies in a share state of both pairs, after that state's EV rise and before the
+* CLEAR that ends it
+let settled = 1
+let held = 1
+let n = 1
+while n le strobes
+  let strobe = -1
+  meas tran strobe when v(strb)=$&half rise=$&n from=$&start to=$&stop
+  if strobe lt 0
+    let missing = missing + 1
+  else
+    let from = strobe - 2.5n
+    let to = strobe + 2.5n
+    let ev_on = -1
+    meas tran ev_on when share_i=$&half rise=1 from=$&from to=$&strobe
+    let clear_on = -1
+    meas tran clear_on when v(cleari)=$&half rise=1 from=$&strobe to=$&to
+    if (ev_on lt 0) | (clear_on lt 0)
+      let missing = missing + 1
+    else
+      let settled = min(settled, strobe - ev_on)
+      let held = min(held, clear_on - strobe)
+    end
+    let ev_on = -1
+    meas tran ev_on when share_q=$&half rise=1 from=$&from to=$&strobe
+    let clear_on = -1
+    meas tran clear_on when v(clearq)=$&half rise=1 from=$&strobe to=$&to
+    if (ev_on lt 0) | (clear_on lt 0)
+      let missing = missing + 1
+    else
+      let settled = min(settled, strobe - ev_on)
+      let held = min(held, clear_on - strobe)
+    end
+  end
+  let n = n + 1
+end
+let figure = settled*1e12
+echo "strobe_after_ev_ps = $&figure"
+let figure = held*1e12
+echo "strobe_before_clear_ps = $&figure"
+echo "missing_edges = $&missing"
 .endc
 .end
