@@ -59,10 +59,10 @@ XP270N AQN XQP P270 SEL270_0 SEL270_1 SEL270_2 SEL270_3 SEL270_4 SEL270_5 SEL270
 + EVQA EVQB RSTQ VREF VSS tomquad_array_side
 
 * share reset, also holds the share nodes at VREF between readouts
-XMCLEARIP XIP CLEARI VREF VSS sg13_lv_nmos w=60u l=0.13u ng=12   $ 20 ohm against eight units, residue under 1 %
-XMCLEARIN XIN CLEARI VREF VSS sg13_lv_nmos w=60u l=0.13u ng=12   $ 20 ohm against eight units, residue under 1 %
-XMCLEARQP XQP CLEARQ VREF VSS sg13_lv_nmos w=60u l=0.13u ng=12   $ 20 ohm against eight units, residue under 1 %
-XMCLEARQN XQN CLEARQ VREF VSS sg13_lv_nmos w=60u l=0.13u ng=12   $ 20 ohm against eight units, residue under 1 %
+XMCLEARIP XIP CLEARI VREF VSS sg13_lv_nmos w=90u l=0.13u ng=18   $ 13 ohm against eight units, residue under 1 %
+XMCLEARIN XIN CLEARI VREF VSS sg13_lv_nmos w=90u l=0.13u ng=18   $ 13 ohm against eight units, residue under 1 %
+XMCLEARQP XQP CLEARQ VREF VSS sg13_lv_nmos w=90u l=0.13u ng=18   $ 13 ohm against eight units, residue under 1 %
+XMCLEARQN XQN CLEARQ VREF VSS sg13_lv_nmos w=90u l=0.13u ng=18   $ 13 ohm against eight units, residue under 1 %
 
 * control line wires: a select line reaches two units, an EV line sixteen
 CWSEL0_0 SEL0_0 VSS 50f
@@ -138,6 +138,6 @@ CPATH PATH VSS 40f
 .subckt tomquad_array_unit PATH SHARE SEL EV VSS
 XC TOP VSS cap_cmim w=22.36u l=22.36u                   $ 0.75 pF, sets kT/C and the gain with the Gm
 XMSEL PATH SEL TOP VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ at VREF, in series with W
-XMEV SHARE EV TOP VSS sg13_lv_nmos w=8u l=0.13u ng=2    $ sixteen on a share node, shares well within a state
+XMEV SHARE EV TOP VSS sg13_lv_nmos w=12u l=0.13u ng=2   $ with CLEAR, residue under 1 % at ss_hot
 CPLATE TOP VSS 3f                                       $ upper plate and wire, estimated
 .ends tomquad_array_unit
