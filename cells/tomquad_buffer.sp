@@ -11,8 +11,10 @@ XFQN XQN OQN PBIAS VDD VSS tomquad_buffer_follower
 .ends tomquad_buffer
 
 * The follower's bulk is its own source, in its own n-well, so the output sits one VSG above the
-* share node (about 0.65 V) and the source keeps over 0.2 V at 1.08 V.
+* share node (VSG about 0.46 V at tt). The source's noise reaches the output scaled by its gm over the
+* follower's, so the follower is made wide rather than the source degenerated, which also lowers VSG and
+* leaves the source 0.16 V of margin at 1.08 V and 105 C with the output 0.12 V above its level.
 .subckt tomquad_buffer_follower IN OUT PBIAS VDD VSS
-XM1 VSS IN OUT OUT sg13_lv_pmos w=64u l=0.13u ng=16        $ wide for a small VSG, 2 pF settles in about 1 ns
-XM2 OUT PBIAS VDD VDD sg13_lv_pmos w=200u l=0.5u ng=40     $ 40 pmos units, 0.5 mA, long for output resistance
+XM1 VSS IN OUT OUT sg13_lv_pmos w=256u l=0.13u ng=64       $ near weak inversion, gm 9.7 mS against 5.4 mS
+XM2 OUT PBIAS VDD VDD sg13_lv_pmos w=195u l=0.5u ng=39     $ 39 pmos units, 0.56 mA, one fewer for the lower output
 .ends tomquad_buffer_follower

@@ -40,7 +40,7 @@ and every row runs on its extracted netlist.
 | tomquad_phasegen | cells/tomquad_phasegen.sp | input inverter, slew-rate duty adjuster, CK/CKB splitter and tapered drivers, divide-by-two, phase drivers | 144 |
 | tomquad_sequencer | cells/tomquad_sequencer.sp | four Johnson counters, select decode, bank lines released by the phase edges, EV, RST and a latched STRB | 434 |
 | tomquad_monitor | cells/tomquad_monitor.sp | RC averages of CK and CKB and a window comparator | 19 |
-| tomquad_buffer | cells/tomquad_buffer.sp | four PMOS source followers into 2 pF | 10 |
+| tomquad_buffer | cells/tomquad_buffer.sp | four wide PMOS source followers (256/0.13 um) into 2 pF, each with a 0.56 mA mirrored PMOS source | 10 |
 | tomquad_bias | cells/tomquad_bias.sp | VBN mirror reference, VCMA and the array's VREF follower | 6 |
 | tomquad_top | cells/tomquad_top.sp | wiring only, included by the benches | 837 in all |
 

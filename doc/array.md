@@ -28,7 +28,7 @@ followers are PMOS, whose gates sit happily near VSS, so no bottom-plate lift is
 | Gm drains IOP ION IQP IQN | VCMA, as the Gm needs | none (C_c only) |
 | array inputs AIP AIN AQP AQN, bank top plates, SHARE (XIP XIN XQP XQN) | VREF = 0.1 V, swing up to plus and minus 0.12 V at -15 dBm | NMOS, gate at VDD: VGS at least 0.86 V at ss_cold |
 | unit bottom plates | VSS | NMOS, VGS = VDD |
-| buffer outputs OIP OIN OQP OQN | VREF + VSG, about 0.65 V | none |
+| buffer outputs OIP OIN OQP OQN | VREF + VSG, about 0.57 V | none |
 
 C_c carries no DC. The array input's level is refreshed every window, because the selected unit was reset
 to VREF and is larger than the node's other capacitance. The Gm's drain level is held by its CMFB and r_out.
@@ -143,7 +143,8 @@ sequencer keeps EVIA, EVIB, EVQA and EVQB as nets, since the benches read the re
 
 The four followers become PMOS source followers with their bulk tied to their source, each with a PMOS
 current source from VDD and loaded by the next stage's 2 pF. With SHARE at 0.1 V plus or minus 0.12 V the
-output sits near 0.65 V, and the current source keeps more than 0.2 V at 1.08 V.
+output sits near 0.57 V, and the current source keeps more than 0.15 V at 1.08 V and 105 C with the
+output 0.12 V above its level. doc/notes/follower-noise.md gives the sizes and their noise.
 
 ## References
 
