@@ -90,3 +90,7 @@ A falling step, which M1 drives, settles faster (1 % in 0.99 ns at tt and 1.29 n
 f_buf falls by 35 %, a little less than the 39 % of the followers alone, because the bench's bias
 resistors leave their body noise in the sum (13 % of it now). The wider gates cost 0.1 dB of gain to
 XIP - XIN, which raises f_ktc by 2 %, and the follower's higher gain wins it back at the output.
+
+The compress bench at ss_hot (`signoff sim`, same configuration) meets its row at +0.199 dB and puts the
+outputs at 0.560 to 0.606 V at the strobe of the -15 dBm segment. At 0.606 V the scratch deck gives the
+current source about 0.25 V of margin.
