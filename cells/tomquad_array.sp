@@ -65,54 +65,54 @@ XMCLEARQP XQP CLEARQ VREF VSS sg13_lv_nmos w=90u l=0.13u ng=18   $ 13 ohm agains
 XMCLEARQN XQN CLEARQ VREF VSS sg13_lv_nmos w=90u l=0.13u ng=18   $ 13 ohm against eight units, residue under 1 %
 
 * control line wires: a select line reaches two units, an EV line sixteen
-CWSEL0_0 SEL0_0 VSS 50f
-CWSEL0_1 SEL0_1 VSS 50f
-CWSEL0_2 SEL0_2 VSS 50f
-CWSEL0_3 SEL0_3 VSS 50f
-CWSEL0_4 SEL0_4 VSS 50f
-CWSEL0_5 SEL0_5 VSS 50f
-CWSEL0_6 SEL0_6 VSS 50f
-CWSEL0_7 SEL0_7 VSS 50f
-CWSEL90_0 SEL90_0 VSS 50f
-CWSEL90_1 SEL90_1 VSS 50f
-CWSEL90_2 SEL90_2 VSS 50f
-CWSEL90_3 SEL90_3 VSS 50f
-CWSEL90_4 SEL90_4 VSS 50f
-CWSEL90_5 SEL90_5 VSS 50f
-CWSEL90_6 SEL90_6 VSS 50f
-CWSEL90_7 SEL90_7 VSS 50f
-CWSEL180_0 SEL180_0 VSS 50f
-CWSEL180_1 SEL180_1 VSS 50f
-CWSEL180_2 SEL180_2 VSS 50f
-CWSEL180_3 SEL180_3 VSS 50f
-CWSEL180_4 SEL180_4 VSS 50f
-CWSEL180_5 SEL180_5 VSS 50f
-CWSEL180_6 SEL180_6 VSS 50f
-CWSEL180_7 SEL180_7 VSS 50f
-CWSEL270_0 SEL270_0 VSS 50f
-CWSEL270_1 SEL270_1 VSS 50f
-CWSEL270_2 SEL270_2 VSS 50f
-CWSEL270_3 SEL270_3 VSS 50f
-CWSEL270_4 SEL270_4 VSS 50f
-CWSEL270_5 SEL270_5 VSS 50f
-CWSEL270_6 SEL270_6 VSS 50f
-CWSEL270_7 SEL270_7 VSS 50f
-CWEVIA EVIA VSS 80f
-CWEVIB EVIB VSS 80f
-CWEVQA EVQA VSS 80f
-CWEVQB EVQB VSS 80f
-CWCLEARI CLEARI VSS 30f
-CWCLEARQ CLEARQ VSS 30f
-CWP0 P0 VSS 30f
-CWP90 P90 VSS 30f
-CWP180 P180 VSS 30f
-CWP270 P270 VSS 30f
+CWSEL0_0 SEL0_0 VSS 40f
+CWSEL0_1 SEL0_1 VSS 40f
+CWSEL0_2 SEL0_2 VSS 40f
+CWSEL0_3 SEL0_3 VSS 40f
+CWSEL0_4 SEL0_4 VSS 40f
+CWSEL0_5 SEL0_5 VSS 40f
+CWSEL0_6 SEL0_6 VSS 40f
+CWSEL0_7 SEL0_7 VSS 40f
+CWSEL90_0 SEL90_0 VSS 40f
+CWSEL90_1 SEL90_1 VSS 40f
+CWSEL90_2 SEL90_2 VSS 40f
+CWSEL90_3 SEL90_3 VSS 40f
+CWSEL90_4 SEL90_4 VSS 40f
+CWSEL90_5 SEL90_5 VSS 40f
+CWSEL90_6 SEL90_6 VSS 40f
+CWSEL90_7 SEL90_7 VSS 40f
+CWSEL180_0 SEL180_0 VSS 40f
+CWSEL180_1 SEL180_1 VSS 40f
+CWSEL180_2 SEL180_2 VSS 40f
+CWSEL180_3 SEL180_3 VSS 40f
+CWSEL180_4 SEL180_4 VSS 40f
+CWSEL180_5 SEL180_5 VSS 40f
+CWSEL180_6 SEL180_6 VSS 40f
+CWSEL180_7 SEL180_7 VSS 40f
+CWSEL270_0 SEL270_0 VSS 40f
+CWSEL270_1 SEL270_1 VSS 40f
+CWSEL270_2 SEL270_2 VSS 40f
+CWSEL270_3 SEL270_3 VSS 40f
+CWSEL270_4 SEL270_4 VSS 40f
+CWSEL270_5 SEL270_5 VSS 40f
+CWSEL270_6 SEL270_6 VSS 40f
+CWSEL270_7 SEL270_7 VSS 40f
+CWEVIA EVIA VSS 105f
+CWEVIB EVIB VSS 105f
+CWEVQA EVQA VSS 105f
+CWEVQB EVQB VSS 105f
+CWCLEARI CLEARI VSS 11f
+CWCLEARQ CLEARQ VSS 11f
+CWP0 P0 VSS 17f
+CWP90 P90 VSS 17f
+CWP180 P180 VSS 17f
+CWP270 P270 VSS 17f
 
 * share nodes, wire across the array to the buffer
-CXIP XIP VSS 100f
-CXIN XIN VSS 100f
-CXQP XQP VSS 100f
-CXQN XQN VSS 100f
+CXIP XIP VSS 165f
+CXIN XIN VSS 165f
+CXQP XQP VSS 165f
+CXQN XQN VSS 165f
 .ends tomquad_array
 
 * One side of one path: its window switch, path node and eight units, units 0 to 3 read by EVA
@@ -131,7 +131,7 @@ XU6 PATH SHARE SEL6 EVB VSS tomquad_array_unit
 XU7 PATH SHARE SEL7 EVB VSS tomquad_array_unit
 
 * path node wire to eight units
-CPATH PATH VSS 40f
+CPATH PATH VSS 120f
 .ends tomquad_array_side
 
 * Unit capacitor, selected on its upper plate, lower plate on VSS
@@ -139,5 +139,5 @@ CPATH PATH VSS 40f
 XC TOP VSS cap_cmim w=22.36u l=22.36u                   $ 0.75 pF, sets kT/C and the gain with the Gm
 XMSEL PATH SEL TOP VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ at VREF, in series with W
 XMEV SHARE EV TOP VSS sg13_lv_nmos w=12u l=0.13u ng=2   $ with CLEAR, residue under 1 % at ss_hot
-CPLATE TOP VSS 3f                                       $ upper plate and wire, estimated
+CPLATE TOP VSS 14f                                      $ upper plate and wire, estimated
 .ends tomquad_array_unit

@@ -12,8 +12,8 @@ set gate_length 0.13
 set switch_sizes {
     window {20 4}
     select {20 4}
-    share  {8 2}
-    clear  {60 12}
+    share  {12 2}
+    clear  {90 18}
     hold   {2 1}
 }
 
