@@ -66,38 +66,54 @@ Isampleqn 0 iqn PWL(0 0 {settle+1.5n} 0 {settle+1.51n} 0.6m {settle+1.55n} 0.6m 
 Iprobe 0 iop dc 0 ac 1
 
 .control
+* A failed let or meas keeps the value of its last success, so each is cleared first and a figure
+* that cannot form prints empty.
 set num_threads=1
 
 * series path at VREF and 0.15 V either side, from the conductance of W and SEL at zero drain-source
 * voltage, both at the input's level
 op
+unlet vref_level
 let vref_level = v(vref)
 set vref_level = "$&vref_level"
 echo "vref_v = $&vref_level"
+unlet drain_op
 let drain_op = v(iop)
 echo "drain_op_v = $&drain_op"
+unlet input
 let input = $vref_level - 0.15
 alter vrin dc = $&input
 op
+unlet window
 let window = 1/@n.xrside.xmw.nsg13_lv_nmos[gds]
+unlet select
 let select = 1/@n.xrside.xu0.xmsel.nsg13_lv_nmos[gds]
+unlet series
 let series = window + select
 echo "window_low_ohm = $&window"
 echo "series_low_ohm = $&series"
+unlet input
 let input = $vref_level
 alter vrin dc = $&input
 op
+unlet window
 let window = 1/@n.xrside.xmw.nsg13_lv_nmos[gds]
+unlet select
 let select = 1/@n.xrside.xu0.xmsel.nsg13_lv_nmos[gds]
+unlet series
 let series = window + select
 echo "window_mid_ohm = $&window"
 echo "select_mid_ohm = $&select"
 echo "series_mid_ohm = $&series"
+unlet input
 let input = $vref_level + 0.15
 alter vrin dc = $&input
 op
+unlet window
 let window = 1/@n.xrside.xmw.nsg13_lv_nmos[gds]
+unlet select
 let select = 1/@n.xrside.xu0.xmsel.nsg13_lv_nmos[gds]
+unlet series
 let series = window + select
 echo "window_high_ohm = $&window"
 echo "series_high_ohm = $&series"
@@ -107,41 +123,67 @@ echo "series_high_ohm = $&series"
 * switches are on at the operating point, so the floating nodes have a level; their gates add about
 * 1 fF.
 ac lin 1 2.4g 2.4g
+unlet omega
 let omega = 2*pi*2.4g
+unlet unit_y
 let unit_y = -i(vunit)
+unlet coupling_y
 let coupling_y = -i(vcoupling)
+unlet drain_v
 let drain_v = v(iop)
+unlet input_v
 let input_v = v(xarray.aip)
+unlet input_y
 let input_y = coupling_y*(drain_v - input_v)/input_v
+unlet drain_y
 let drain_y = (1 - coupling_y*(drain_v - input_v))/drain_v
+unlet carried_y
 let carried_y = input_y + coupling_y*drain_y/(coupling_y + drain_y)
+unlet unit_c
 let unit_c = imag(unit_y)/omega
+unlet coupling_c
 let coupling_c = imag(coupling_y)/omega
+unlet input_c
 let input_c = imag(input_y)/omega
+unlet drain_c
 let drain_c = imag(drain_y)/omega
+unlet carried_c
 let carried_c = imag(carried_y)/omega
+unlet drain_r
 let drain_r = 1/real(drain_y)
+unlet figure
 let figure = real(unit_c)*1e12
 echo "unit_pf = $&figure"
+unlet figure
 let figure = real(coupling_c)*1e12
 echo "coupling_pf = $&figure"
+unlet figure
 let figure = real(input_c)*1e12
 echo "input_own_pf = $&figure"
+unlet figure
 let figure = real(drain_c)*1e12
 echo "drain_pf = $&figure"
+unlet figure
 let figure = real(drain_r)
 echo "drain_ohm = $&figure"
+unlet figure
 let figure = real(carried_c)*1e12
 echo "carried_pf = $&figure"
+unlet unit_pf
 let unit_pf = real(unit_c)*1e12
 set unit_pf = "$&unit_pf"
 
 * samples, path node shares and the clear
+unlet stop
 let stop = settle + 8n
 tran 5p $&stop
+unlet t0
 let t0 = settle
+unlet at
 let at = t0 - 0.1n
+unlet drain_level
 meas tran drain_level find v(iop) at=$&at
+unlet input_level
 meas tran input_level find v(xarray.aip) at=$&at
 echo "drain_v = $&drain_level"
 echo "input_v = $&input_level"
@@ -150,19 +192,31 @@ echo "input_v = $&input_level"
 * which cancels the select's own charge
 foreach path 0 180 90 270
   if ($path eq 0) | ($path eq 90)
+    unlet before
     let before = t0 + 2.3n
+    unlet after
     let after = t0 + 3.7n
   else
+    unlet before
     let before = t0 + 3.1n
+    unlet after
     let after = t0 + 4.4n
   end
+  unlet node_p_before
   meas tran node_p_before find v(xarray.xp{$path}p.path) at=$&before
+  unlet node_n_before
   meas tran node_n_before find v(xarray.xp{$path}n.path) at=$&before
+  unlet node_p_after
   meas tran node_p_after find v(xarray.xp{$path}p.path) at=$&after
+  unlet node_n_after
   meas tran node_n_after find v(xarray.xp{$path}n.path) at=$&after
+  unlet sample
   let sample = node_p_before - node_n_before
+  unlet kept
   let kept = (node_p_after - node_n_after)/sample
+  unlet node_pf
   let node_pf = $unit_pf*kept/(1 - kept)
+  unlet figure
   let figure = sample*1000
   echo "path_sample_{$path}_mv = $&figure"
   echo "path_carry_{$path} = $&kept"
@@ -172,49 +226,84 @@ end
 * Reset residue: the leading path's sampled unit against the shared sample, differential and common
 * mode, at the end of the clear with EV still on. The offset is the unit's level against VREF after
 * EV has opened.
+unlet shared
 let shared = t0 + 5.9n
+unlet cleared
 let cleared = t0 + 7.15n
+unlet released
 let released = t0 + 7.6n
+unlet p_shared
 meas tran p_shared find v(xip) at=$&shared
+unlet n_shared
 meas tran n_shared find v(xin) at=$&shared
+unlet ref_shared
 meas tran ref_shared find v(vref) at=$&shared
+unlet p_cleared
 meas tran p_cleared find v(xarray.xp0p.xu1.top) at=$&cleared
+unlet n_cleared
 meas tran n_cleared find v(xarray.xp0n.xu1.top) at=$&cleared
+unlet ref_cleared
 meas tran ref_cleared find v(vref) at=$&cleared
+unlet p_released
 meas tran p_released find v(xarray.xp0p.xu1.top) at=$&released
+unlet n_released
 meas tran n_released find v(xarray.xp0n.xu1.top) at=$&released
+unlet ref_released
 meas tran ref_released find v(vref) at=$&released
+unlet dm_shared
 let dm_shared = p_shared - n_shared
+unlet cm_shared
 let cm_shared = (p_shared + n_shared)/2 - ref_shared
+unlet figure
 let figure = dm_shared*1000
 echo "share_differential_i_mv = $&figure"
+unlet figure
 let figure = cm_shared*1000
 echo "share_common_i_mv = $&figure"
+unlet figure
 let figure = 100*(p_cleared - n_cleared)/dm_shared
 echo "residue_differential_i_pct = $&figure"
+unlet figure
 let figure = 100*((p_cleared + n_cleared)/2 - ref_cleared)/cm_shared
 echo "residue_common_i_pct = $&figure"
+unlet figure
 let figure = ((p_released + n_released)/2 - ref_released)*1000
 echo "reset_offset_i_mv = $&figure"
+unlet p_shared
 meas tran p_shared find v(xqp) at=$&shared
+unlet n_shared
 meas tran n_shared find v(xqn) at=$&shared
+unlet ref_shared
 meas tran ref_shared find v(vref) at=$&shared
+unlet p_cleared
 meas tran p_cleared find v(xarray.xp90p.xu1.top) at=$&cleared
+unlet n_cleared
 meas tran n_cleared find v(xarray.xp90n.xu1.top) at=$&cleared
+unlet ref_cleared
 meas tran ref_cleared find v(vref) at=$&cleared
+unlet p_released
 meas tran p_released find v(xarray.xp90p.xu1.top) at=$&released
+unlet n_released
 meas tran n_released find v(xarray.xp90n.xu1.top) at=$&released
+unlet ref_released
 meas tran ref_released find v(vref) at=$&released
+unlet dm_shared
 let dm_shared = p_shared - n_shared
+unlet cm_shared
 let cm_shared = (p_shared + n_shared)/2 - ref_shared
+unlet figure
 let figure = dm_shared*1000
 echo "share_differential_q_mv = $&figure"
+unlet figure
 let figure = cm_shared*1000
 echo "share_common_q_mv = $&figure"
+unlet figure
 let figure = 100*(p_cleared - n_cleared)/dm_shared
 echo "residue_differential_q_pct = $&figure"
+unlet figure
 let figure = 100*((p_cleared + n_cleared)/2 - ref_cleared)/cm_shared
 echo "residue_common_q_pct = $&figure"
+unlet figure
 let figure = ((p_released + n_released)/2 - ref_released)*1000
 echo "reset_offset_q_mv = $&figure"
 .endc

@@ -5,9 +5,12 @@ The plan was checked by working concrete cases through it before any circuit exi
 one case that held, with what was changed and the run that now covers it. DR1 to DR9 came from the first
 reading of the plan. SR1 to SR4 came from a second reading of the plan against the specification, and
 their fixes went into the first transistor cut. C1, M1 to M5, N1 and R1 to R7 came from the reading of the
-first transistor cut. The second cut of the array (doc/array.md) was read twice before it was built, each
+first transistor cut. The second cut of the array was read twice before it was built, each
 time by one reader who had only the specification and the plan: A1 to A7 are the findings on its first
-version and B1 to B6 on the version that was built.
+version and B1 to B6 on the version that was built. T1 to T11 came from the reading of the drawn second cut,
+with the chain run at tt and ss_cold and its waveforms read frame by frame, and from one reading of the
+plan of the third cut (T8 to T10). The third cut as planned in doc/array.md was then read once more, before
+it was built, by one reader who had only the specification and that plan: U1 to U6 are its findings.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +275,116 @@ version and B1 to B6 on the version that was built.
      - No lift: sharing and readout stay at VREF with an NMOS EV, and the buffer's followers are PMOS.
        This fix was not read again before it was built.
      - array bench, qpsk operating points
+   * - T1
+     - Each array input carried both paths' integrating banks, their floating plates and four BANK
+       switches, about 0.97 pF on the schematic against C_u = 0.75 pF. The carried-charge factor
+       C_u / (C_u + 2 C_A) was 0.19 to 0.28, the conversion gain -4.3 dB at tt and the noise estimate
+       26.7 dB.
+     - serious
+     - Third cut: one window switch a path side at the coupling capacitor, a path node a side, units
+       selected on their upper plates, an EV switch a unit (doc/array.md).
+     - array bench C_A at every corner, conversion gain printed by qpsk, noise_figure
+   * - T2
+     - Banks joined and left the input inside the other path's window and took point samples of the RF
+       voltage, so one tap weighed unlike the others (2.6 GHz rejection 11.8 dB at ff_cold).
+     - serious
+     - Every handover is at a phase edge: nothing but W joins a path to the input.
+     - reject_2g6, reject_2g6_mismatch
+   * - T3
+     - At ss_cold the lagging counter of each pair ran a state late, so a bank joined the input 1.08 ns
+       before its reset ended, and the qpsk gap measure matched the next frame's edge and printed 8.9 ns.
+     - serious
+     - The lagging counters are held by an unloaded copy of the state-0 decode. Every gap is measured
+       from the run's waveforms, paired with the nearest edge within a bound, and fails on a negative
+       gap or an edge from another frame (doc/notes/gap-measure-next-frame.md).
+     - reset_to_window_ps and reset_to_share_ps printed by qpsk at every corner, tests/timing.test,
+       sequencer bench
+   * - T4
+     - At ss_cold selects rose in 320 to 411 ps and stood at 0.17 to 0.59 VDD when their windows opened.
+     - serious
+     - Selects decoded by a NAND and a driver sized for the drawn line; units 0 and 4 wait for the
+       decode before them (doc/notes/sequencer-select-margin.md).
+     - select_margin_ps printed by qpsk at every corner, sequencer bench
+   * - T5
+     - The share nodes floated after EV and RST opened together, and Q was 2.5 to 12 % of a sample from
+       its final value at the strobe.
+     - serious
+     - CLEAR holds each share node at VREF between readouts and opens half a period before the next EV.
+     - settle_i_pct and settle_q_pct printed by qpsk at every corner
+   * - T6
+     - The windows were 547 to 580 ps, so the 3.2 GHz row rested on P0 and P180 cancelling, which
+       nothing checked over mismatch.
+     - serious
+     - Window widths printed at every corner, and the project's own row reject_3g2_mismatch on the tones
+       bench's samples.
+     - window_min_ps and window_max_ps printed by qpsk, reject_3g2_mismatch, reject_3g2_extracted
+   * - T7
+     - On a fresh clone with an empty HOME, make qpsk stopped at once, because nothing built the
+       extracted array first.
+     - serious
+     - The qpsk target depends on the extracted target (doc/notes/fresh-clone-qpsk.md).
+     - a fresh-clone run of the README's two commands
+   * - T8
+     - The noise row failed by the third cut's own numbers: about 20 dB at the gain that the Gm's r_out
+       allowed.
+     - serious
+     - The Gm became degenerated inverter halves (f_gm 25.3 to 13.5) and the followers were widened
+       (f_buf down by a third), besides the gain that the third cut brings back.
+     - noise_figure, every term printed
+   * - T9
+     - With the larger gain the Gm drains swing about 0.13 V at -15 dBm, against saturation margins of
+       52 mV and 111 mV at ss_hot in the stack of two tails and two inputs.
+     - serious
+     - One NMOS and one PMOS on each output, each degenerated by rppd to its rail, at least 0.15 V of
+       margin at 1.08 V with the drain 0.155 V off VCMA (doc/notes/gm-inverter-halves.md).
+     - compression at ss_hot, drain swing printed by compress, margins printed by the gm bench
+   * - T10
+     - The carried-charge factor was a tt figure, and the array bench read the drain at 0.16 V at ss_cold
+       where the chain held it within 29 mV of VCMA.
+     - serious
+     - The array bench drives the drain through the whole Gm with its CMFB and the bench match, as the
+       chain does, and prints C_A at every corner.
+     - array bench, conversion gain printed by qpsk at every corner
+   * - T11
+     - On the drawn second cut the two banks of a path alternated: offsets 1.2 to 3.2 mV apart with no
+       input, gains 0.3 to 1.0 dB apart, and consecutive samples stepped by 12 to 22 % of a -15 dBm
+       carrier's output.
+     - serious
+     - Banks alike by construction: the same select, EV and CLEAR timing for both, and units 0 and 4
+       gated alike.
+     - bank_offset and bank_gain printed by qpsk at every corner, bank_difference_pct printed by compress
+   * - U1
+     - The counters had no stated reset, and nothing ordered the I pair against the Q pair after a
+       reset, so the strobe could land 230 ps after EV or inside a clear.
+     - serious
+     - Every counter is cleared by the retimed reset, and the lagging counters are held in order
+       (doc/notes/sequencer-start-order.md).
+     - sequencer bench and qpsk at every corner
+   * - U2
+     - The plan named the Q pair's share reset RSTQ, the chip's retimed reset, so the holds would have
+       tied the inputs to VREF for 37.5 % of the time.
+     - serious
+     - The share resets are CLEARI and CLEARQ.
+     - LVS of the drawn array, qpsk
+   * - U3
+     - Sixteen hold switches were counted as twelve.
+     - minor
+     - The count is 16, the array 156 MOS and 68 MIM.
+     - LVS of the drawn array
+   * - U4
+     - The sequencer's device count was about 400 against at least 510 worked out.
+     - minor
+     - Counted as built and timed in CI.
+     - bench times in the README
+   * - U5
+     - The gain sum and the C_A limit disagreed (+4.3 dB, not +4.5 dB, before r_out and sharing).
+     - minor
+     - Gain taken from simulation only.
+     - conversion gain printed by qpsk
+   * - U6
+     - The EV and CLEAR lines and the path nodes carried more than planned (EV about 0.3 pF, C_pn about
+       0.2 pF).
+     - minor
+     - EV and CLEAR drivers sized for their drawn lines, C_pn printed per path.
+     - array bench, sequencer bench
+

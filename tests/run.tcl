@@ -3,11 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 
 # Failing tests that are known and accepted for now, as FILE:TEST
-set known_misses {
-    array.test:carried-no-input
-    array.test:path-no-node
-    array.test:residue-no-unit
-}
+set known_misses {}
 
 set passed 0
 set failed 0
