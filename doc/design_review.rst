@@ -9,8 +9,9 @@ first transistor cut. The second cut of the array was read twice before it was b
 time by one reader who had only the specification and the plan: A1 to A7 are the findings on its first
 version and B1 to B6 on the version that was built. T1 to T11 came from the reading of the drawn second cut,
 with the chain run at tt and ss_cold and its waveforms read frame by frame, and from one reading of the
-plan of the third cut (T8 to T10). The third cut as planned in doc/array.md was then read once more, before
-it was built, by one reader who had only the specification and that plan: U1 to U6 are its findings.
+plan of the third cut (T8 to T10). The detailed plan of the third cut (its topology, switch sizes, sequencer
+states and budgets, now described as built in doc/array.md) was then read once more, before it was built, by
+one reader who had only the specification and that plan: U1 to U6 are its findings.
 
 .. list-table::
    :header-rows: 1

@@ -12,10 +12,11 @@ a charge-sharing sum of four successive windows (1 + z^-1 + z^-2 + z^-3) filters
 decimates to 200 MS/s. The window nulls 3.2 GHz and the sum nulls 2.6 GHz, which folds to 200 MHz.
 
 The Gm drives the array through 4 pF coupling capacitors, so the array runs at its own low reference
-(VREF, about 0.1 V) while the Gm's drains stay at VDD/2. Units are chosen and their windows timed on their
-bottom plates by NMOS switches to VSS, the banks are shared and reset at VREF, and PMOS source followers
-read them out. doc/array.md describes the array and why it took this form. The array is drawn in Magic,
-and every row runs on its extracted netlist.
+(VREF, about 0.1 V) while the Gm's drains stay at VDD/2. Each path side has one NMOS window switch at its
+coupling capacitor, timed by its phase, and a path node from which the unit of the moment is chosen on
+its upper plate. Every unit has its own EV switch to its share node, where the bank is summed, read by
+PMOS source followers and cleared to VREF. doc/array.md describes the array and why it took this form.
+The array is drawn in Magic, and every row runs on its extracted netlist.
 
 ## Block diagram
 
@@ -28,7 +29,7 @@ and every row runs on its extracted netlist.
                                          v
  CKIN -> tomquad_phasegen -- P0..P270 -> tomquad_array (coupling capacitors, 64 units, drawn)
          (DUTY[4:0], /2)   \                  ^            | XIP XIN XQP XQN
-            | CK, CKB       +-> tomquad_sequencer (selects, bank lines, EV, RST) --> STRB
+            | CK, CKB       +-> tomquad_sequencer (selects, EV, CLEAR) --> STRB
             v                                              v
        tomquad_monitor --> MON_HI, MON_LO           tomquad_buffer --> OIP OIN OQP OQN
 ```
@@ -36,13 +37,13 @@ and every row runs on its extracted netlist.
 | Cell | File | Function | MOS |
 |---|---|---|---|
 | tomquad_gm | cells/tomquad_gm.sp | complementary inverter halves with rppd source degeneration (about 55 ohm, 25 mV) and split I and Q drains, replica-biased NMOS gates, CMFB on the PMOS gates, 20 kohm termination | 24 |
-| tomquad_array | cells/tomquad_array.sp, layout/tomquad_array.tcl | coupling capacitors, four paths of two banks of four 0.75 pF units, bottom-plate selection, EV cross-connection | 200 |
+| tomquad_array | cells/tomquad_array.sp, layout/tomquad_array.tcl | coupling capacitors, a window switch and path node for each of eight path sides, 64 units of 0.75 pF selected on their upper plates, an EV switch a unit, share clears, EV cross-connection | 156 |
 | tomquad_phasegen | cells/tomquad_phasegen.sp | input inverter, slew-rate duty adjuster, CK/CKB splitter and tapered drivers, divide-by-two, phase drivers | 144 |
-| tomquad_sequencer | cells/tomquad_sequencer.sp | four Johnson counters, select decode, bank lines released by the phase edges, EV, RST and a latched STRB | 434 |
+| tomquad_sequencer | cells/tomquad_sequencer.sp | four Johnson counters, select decodes and drivers, EV and CLEAR decodes, and a latched STRB | 518 |
 | tomquad_monitor | cells/tomquad_monitor.sp | RC averages of CK and CKB and a window comparator | 19 |
 | tomquad_buffer | cells/tomquad_buffer.sp | four wide PMOS source followers (256/0.13 um) into 2 pF, each with a 0.56 mA mirrored PMOS source | 10 |
 | tomquad_bias | cells/tomquad_bias.sp | VBN mirror reference, VCMA and the array's VREF follower | 6 |
-| tomquad_top | cells/tomquad_top.sp | wiring only, included by the benches | 837 in all |
+| tomquad_top | cells/tomquad_top.sp | wiring only, a supply pin a block, included by the benches | 877 in all |
 
 ## Results
 
@@ -132,19 +133,18 @@ because the drawn input wiring adds to C_p.
 ![Array layout](doc/tomquad_array_layout.png)
 
 Only the array is drawn. layout/tomquad_array.tcl places the kit's Magic devices for the sixteen banks in a
-4 x 4 Latin square, so that the four paths share one centroid, with a ring of dummy units, mirrored row
-pairs that face each other across their line strips, and phase lines of equal length and load. The four
-coupling capacitors and the hold switches stand in a column at the left, beside the line spines and the
-port labels. doc/array.md gives the tile map and the extracted capacitance of each net.
+4 x 4 Latin square, so that the four paths and both sides of each share one centroid, with a ring of dummy
+units, mirrored row pairs that face each other across their line strips, and phase lines, path nodes and
+share nodes of equal length. Each coupling capacitor stands at the left with its two window switches beside
+it, so the array input is a short stub. doc/array.md gives the tile map and the extracted capacitance of
+each net class against the schematic's estimate.
 
 signoff/tomquad_array.toml judges the drawn array: zero DRC errors in the kit's KLayout deck, an LVS match
-of its 200 MOS and 68 MIM (the dummies dropped), and the 3.2 GHz row on the extracted array, with the
-other blocks as schematics. The sign-off gives an area of 306,400 um2 (575 x 533 um) and 5652 fF of
-wiring. `make extracted` joins the fingers that Magic extracts one by one
-(doc/notes/extracted-array-fingers.md), and both configurations simulate that netlist in place of the
-schematic. signoff's tables say "on the schematic" for the chain's rows, because the other blocks are
-schematics; the run folders of the .ci/run on 0489928 hold the extracted array (2426 capacitors of the
-extraction, and none of the schematic's estimated wire loads).
+of its 156 MOS and 68 MIM (the dummies dropped), and the 3.2 GHz row on the extracted array, with the
+other blocks as schematics. The array is 555.7 um by 355.8 um (197,690 um2 in the sign-off), with 3419 fF of wiring against 5652 fF in the second cut. `make extracted` joins the fingers that
+Magic extracts one by one (doc/notes/extracted-array-fingers.md), and both configurations simulate that
+netlist in place of the schematic. signoff's tables say "on the schematic" for the chain's rows, because
+the other blocks are schematics; the run folders hold the extracted array.
 
 ## Bench times and CI
 
@@ -194,7 +194,8 @@ make layout-png  # redraws doc/tomquad_array_layout.png
 Any bench runs at one corner with `signoff sim signoff/tomquad.toml BENCH --corner NAME` (tt, ss_hot,
 ss_cold, ff_cold). The drawn array's own two-tone bench runs, after `make extracted`, with `signoff sim
 signoff/tomquad_array.toml tones --corner NAME`. tests/cases/crossed.toml adds five crossed corners for the block benches
-(doc/notes/crossed-corners.md), for example `signoff sim tests/cases/crossed.toml gm --corner ff_hot_low`.
+(doc/notes/crossed-corners.md), for example `signoff sim tests/cases/crossed.toml gm --corner ff_hot_low`, and
+`signoff sim tests/cases/array_schematic.toml array --corner NAME` runs the array bench.
 
 `make stim` regenerates the RF stimulus files in benches/stim/ from benches/stim/stimulus.tcl. The
 generated files are committed.
@@ -206,18 +207,23 @@ with the series loss of Q = 10), the clock from 50 ohm with 30 ps edges, and loa
 2 pF cap_cmim. Outputs are sampled at the rising edges of STRB. Each sample's input span is read from the
 run's own phase and readout signals, and a sample counts for a segment only when its whole span lies 0.5 ns
 inside it (benches/lib/measure.tcl, doc/notes/segment-sampling.md). Segments are two frames long, with their
-edges in the middle of a frame that is not kept. Tones are run at carrier phases 0, 90, 180 and 270 degrees,
+edges in the middle of a frame that is not kept. The qpsk burst's quiet and preamble segments are three
+frames long, so each keeps a sample from each bank, from which the banks' offsets and gains are compared. Tones are run at carrier phases 0, 90, 180 and 270 degrees,
 and every figure uses the differences of opposite phases, so offsets cancel and no rotation of the chain
 hides a leak.
 
 The block benches (gm, array, phasegen, monitor, sequencer, chain) are run while designing and are not
-used by any row, so CI does not run them.
+used by any row, so CI does not run them. The array bench instantiates one path side of the schematic for its
+series path, so it runs on the schematic with its wire estimates, through tests/cases/array_schematic.toml.
+The qpsk bench also prints each block's power from its supply pin, the window widths, the least margin of a
+select before its window, the gaps from a bank's EV to its next window and from CLEAR to the next share,
+and each output's distance from its final value at the strobe.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) |
+| VDDGM, VDDBIAS, VDDCK, VDDSEQ, VDDMON, VDDBUF, VSS | supply | 1.2 V (1.08 to 1.32 V), one pin a block (Gm, bias, phase generator, sequencer, monitor, buffer), joined by the chip |
 | RFP, RFN | in | RF input from the matching network |
 | CKIN | in | 1.6 GHz clock |
 | RSTB | in | asynchronous reset, active low, retimed on chip |
@@ -228,9 +234,11 @@ used by any row, so CI does not run them.
 | MON_HI, MON_LO | out | CK duty above or below the dead zone |
 
 The outputs are valid around the rising edge of STRB, which a latch releases at the P270 edge, so it
-comes every 5 ns exactly. From the qpsk runs of the .ci/run on 0489928, the I outputs have had 2.10 to
-2.14 ns to settle at that edge and hold for 0.47 to 0.64 ns after it, and the Q outputs have had 1.79 to
-1.82 ns to settle, over the four corners.
+comes every 5 ns exactly. The I bank is shared 1.81 to 2.01 ns before that edge and the Q bank 1.51 to
+1.70 ns before it, and CLEAR starts 0.44 to 0.59 ns (I) and 0.75 to 0.89 ns (Q) after it, over the four
+corners (qpsk, share_to_strobe and strobe_to_clear, sign-off run on c8f7212). Those are
+timing figures, not settling: how far each output still is from its final value at the strobe is printed
+as settle_i_pct and settle_q_pct, and the results below give it.
 
 ## Known gaps
 

@@ -1,211 +1,149 @@
-# The sampler array after the first cut
+# The sampler array
 
-The first transistor cut put every switch of the array on the signal at mid-rail: a window transmission
-gate from the Gm drain to a path node, and a select transmission gate from the path node to each unit's top
-plate. At 1.08 V and -40 C neither half of a gate at 0.6 V is well on, and the two in series measured
-13.4 kohm at ss_cold and 0.8 kohm at tt against the 100 ohm that the gain budget assumed. The drain and path
-node reactance at 2.4 GHz is 200 to 300 ohm, so most of the Gm current stayed on that capacitance, and the
-conversion gain came out at -7.4 dB at tt (-13.8 dB at ss_cold). The unit reset had the same trouble and
-left 72 % of the old sample at ss_cold.
+The array turns the Gm's four output currents into held I and Q samples. Each of the four paths (P0, P90,
+P180, P270) integrates one 625 ps window of its Gm output on a unit capacitor once per 1.25 ns period, four
+successive units of a path are summed by charge sharing, and opposite paths are cross-connected onto the
+share nodes XIP, XIN, XQP and XQN, which the followers read. This page describes the third cut, which is
+what cells/tomquad_array.sp and layout/tomquad_array.tcl hold.
 
-This page is the plan for the second cut of the array and of the levels around it. Everything not named
-here stays as in the first cut (the frequency plan, the four-path window and FIR, the Gm topology, the
-phase generator and monitor). A first version of this plan put the array at the Gm's drain level
-(0.39 V at 1.08 V) with NMOS switches; its review found those switches at 131 ohm at rest and 630 ohm at
-+0.1 V at ss_cold, which is why the array now sits on its own, lower level behind coupling capacitors. A second review of
-that version found the C_p budget and the break-before-make missing and the readout transmission gate weak,
-which set the present sizes, the non-overlapping bank lines and the PMOS followers.
+## How it got here
+
+The first cut put every switch on the signal at mid-rail, where a transmission gate at 1.08 V and -40 C
+has neither half on (13.4 kohm in series at ss_cold), and the conversion gain came out at -7.4 dB at tt.
+The second cut moved the array behind 4 pF coupling capacitors to its own reference VREF (about 0.1 V),
+where an NMOS with its gate at VDD is strong, and timed the windows on the units' bottom plates. It worked
+at every corner, but each array input carried both paths' banks through four large BANK switches, about
+0.97 pF on the schematic against C_u = 0.75 pF. That capacitance carries one path's last voltage, of
+opposite sign for the wanted tone, into the opposite path's window, so the gain fell to -4.3 dB at tt,
+and the banks joined and left the input inside the other path's window, which cost the 2.6 GHz rejection
+(11.8 to 19.5 dB). doc/design_review.rst keeps the cases (R1, T1, T2).
+
+The third cut keeps the coupling capacitors and VREF, and gives each path side its own window switch W
+right at its coupling capacitor and its own path node. Nothing else touches the array input, so every
+handover happens at a phase edge and the input carries only the Gm drain behind C_c, the two W switches
+and a short stub.
 
 ## Levels
 
-A coupling capacitor C_c (cap_cmim, 4 pF) sits between each Gm drain and the array input that it feeds, so
-the Gm keeps its own output level (VCMA, set by its CMFB) and the array runs at a low reference VREF, where an
-NMOS with its gate at VDD has ample drive. The array is read out at that level too: the buffer's source
-followers are PMOS, whose gates sit happily near VSS, so no bottom-plate lift is needed.
-
 | Node | Level | Switches on it |
 |---|---|---|
-| Gm drains IOP ION IQP IQN | VCMA, as the Gm needs | none (C_c only) |
-| array inputs AIP AIN AQP AQN, bank top plates, SHARE (XIP XIN XQP XQN) | VREF = 0.1 V, swing up to plus and minus 0.12 V at -15 dBm | NMOS, gate at VDD: VGS at least 0.86 V at ss_cold |
-| unit bottom plates | VSS | NMOS, VGS = VDD |
-| buffer outputs OIP OIN OQP OQN | VREF + VSG, about 0.57 V | none |
+| Gm drains IOP ION IQP IQN | VCMA = VDD/2, held by the Gm's CMFB | none (the lower plate of C_c) |
+| array inputs AIP AIN AQP AQN, path nodes, unit upper plates, share nodes | VREF, plus the signal | NMOS with the gate at VDD, at least 0.86 V of drive at ss_cold |
+| unit lower plates | VSS | none |
+| follower outputs OIP OIN OQP OQN | about 0.57 V | none |
 
-C_c carries no DC. The array input's level is refreshed every window, because the selected unit was reset
-to VREF and is larger than the node's other capacitance. The Gm's drain level is held by its CMFB and r_out.
-C_c sees plus q in a P0 window and minus q in the next P180 window for the wanted tone, so its voltage
-wobbles by q / C_c, 19 mV at -15 dBm, and adds that to the drain swing. The drain's own capacitance still
-carries between windows through C_c, which is nearly a short at 2.4 GHz, so it counts in C_p below.
+C_c carries no DC. The array input's level is refreshed every window, because the selected unit was
+cleared to VREF and is larger than everything else on the node.
 
-## Structure of one side of one path
-
-Each of the eight sides (four paths, P and N) has two banks of four 0.75 pF cap_cmim units, as before. The
-top plates of a bank's four units are one node (TA or TB). The unit is chosen on its bottom plate, and the
-window is timed on the bottom plates too, by one switch to VSS a bank. In the layout the switched plate of
-each unit is the MIM's upper plate (TopMetal1), because it floats for most of a frame and its parasitic to the
-substrate is the smaller one; the shared plate is the MIM's lower plate (Metal5).
+## Structure of one path side
 
 ```
- IOP --||-- AIP --+-- BANK_A (NMOS) -- TA ==[units 0..3, shared plates]   TA -- EV (NMOS) -- SHARE (XIP)
-      C_c         |                      switched plates b0..b3:           TA -- RST (NMOS) -- VREF
-                  |                        bk -- SEL_k (NMOS) -- BPA -- PHASE_A (NMOS, gate Px) -- VSS
-                  |                        bk -- PARK (NMOS) -- VSS
-                  +-- BANK_B (NMOS) -- TB ==[units 4..7], likewise with BPB, PHASE_B
+ IOP --||-- AIP --+-- W (gate P0) -- path node --+-- SEL_k (gate SEL0_k) -- unit k upper plate ==|| VSS
+      C_c 4 pF    |                              |                          unit k upper plate -- EV -- XIP
+                  |                              +-- (units 0 to 7 alike; 0 to 3 read by EVIA, 4 to 7 by EVIB)
+                  +-- W (gate P180) -- path node of P180.P, its units read onto XIN
+ XIP -- CLEAR (gate CLEARI) -- VREF
 ```
 
-| Switch | Count | At | Gate | Role | First size |
-|---|---|---|---|---|---|
-| PHASE_A, PHASE_B | 1 a bank, 16 | VSS | the path's phase | times the window | 20 um, about 40 ohm at ss_cold |
-| SEL_k | 1 a unit, 64 | VSS | select line k | joins unit k's switched plate to its bank's BP for its window | 20 um |
-| BANK_A, BANK_B | 2 a side, 16 | VREF | bank line | joins the integrating bank's shared plates to the array input | 30 um, about 40 ohm at rest and 60 ohm at +0.12 V, ss_cold |
-| PARK | 1 a unit, 64 | VSS | PARK line of the bank | holds the switched plates of a bank that is not integrating at VSS | 8 um |
-| EV | 1 a bank and side, 16 | VREF | EV | joins the bank's shared plates to SHARE | 20 um |
-| RST | 1 a bank and side, 16 | VREF | RST | returns the bank (and SHARE, through EV) to VREF with the switched plates at VSS | 40 um |
+| Device | Count | Gate | Role | Size |
+|---|---|---|---|---|
+| C_c | 4 | | keeps the Gm at VCMA and the array at VREF | 4 pF cap_cmim |
+| W | 8 | the path's phase line | times the window | 20 um |
+| SEL | 64 | SELx_k | puts unit k on the path node in state k | 20 um |
+| unit | 64 | | integrates, lower plate (Metal5) on VSS | 0.75 pF cap_cmim |
+| EV | 64 | EVIA, EVIB, EVQA, EVQB | shares a bank onto its share node, and clears it | 12 um |
+| CLEAR | 4 | CLEARI, CLEARQ | clears the shared bank and holds the share node at VREF between readouts | 90 um |
+| hold | 16 | RSTQ | ties the inputs, path nodes and share nodes to VREF while the chip is in reset | 2 um |
 
-The series path while a unit integrates is BANK, the unit, SEL and PHASE: about 120 ohm at ss_cold at rest
-and 140 ohm at +0.12 V, by the single-device figures of the review (770 ohm um for an NMOS at VSS, 965 ohm um
-at 0.08 V and about 1700 ohm um at 0.22 V, ss, 1.08 V, -40 C). With C_u in series with C_p that is
-omega R C near 0.5 rad at 2.4 GHz, about -1 dB, which the gain budget now carries. The array's block bench
-measures the path at VREF and VREF plus and minus 0.15 V at every corner, and the widths are set from it.
+Units 0 to 3 of a side form bank A and units 4 to 7 bank B. Bank A of P0.P and bank A of P180.N are shared
+onto XIP, P0.N and P180.P onto XIN, and likewise P90 and P270 onto XQP and XQN, which forms the four-tap sum
+and the I/Q cross-connection in one step. Every unit is its own instance, so each draws its own mismatch.
+The cell has 156 MOS and 68 MIM.
 
-## Capacitance carried between windows
+## Operation
 
-The array input node, the two banks that hang on it through their BANK switches, the floating plates and
-the Gm drain behind C_c all carry the last window's voltage into the next window (the plan's
-k_p = C_u / (C_u + 2 C_p)). The second review counted about 0.5 pF on one array input: the drain 0.135 pF,
-the two BANK switches that are on 86 fF and the two that are off 26 fF, the three floating units of the
-active bank 55 fF, the opposite path's whole bank 80 fF, the two top nodes about 100 fF and wiring 15 fF.
-The budget is therefore C_p = 0.5 pF and k_p = 0.43. Each bank has its own BP and PHASE switch, so the idle
-bank's SEL junctions stay off BP, and every switch on the node is sized no wider than its resistance needs.
-The array bench measures C_p by charge sharing with the real Gm netlist on the drain.
+Each path's four-bit Johnson counter (0000 1000 1100 1110 1111 0111 0011 0001) steps on the falling edge of
+its own phase, so its selects change while its own W is open, inside the opposite path's window. A select
+is high in its own state alone, decoded from two adjacent bits by a NAND and a driver, and each select also
+waits for the decode of the one before it, so two units never meet on a path node. A unit integrates in its
+state, floats on its upper plate until its bank is shared, is cleared to VREF with its partners through EV
+and CLEAR, and then floats at VREF until it is selected again.
 
-When a bank leaves the input, its floating part leaves with a point sample of the node, and each floating
-unit's plate parasitic takes part of the node's last step. The arriving bank brings its top node at VREF at
-the start of the other path's last window. The review put these three terms at about -20 dB of 2.6 GHz leak
-before mismatch, so reject_2g6 is checked at every corner and over mismatch, and the parasitics named above
-are kept small.
+EV and CLEAR of a pair come from the lagging counter (P180's for I, P270's for Q), so both paths have
+finished the bank's fourth window before it is shared.
 
-## Operation of one bank
+| Lagging counter state | EV of bank A | EV of bank B | CLEAR |
+|---|---|---|---|
+| 0, 1 | off | on (share, read) | off |
+| 2 | off | on | on (clear bank B) |
+| 3 | off | off | on (hold), off once the leading counter steps |
+| 4, 5 | on (share, read) | off | off |
+| 6 | on | off | on (clear bank A) |
+| 7 | off | off | on (hold), off once the leading counter steps |
 
-Each path's Johnson counter steps on the falling edge of its own phase, so a bank's eight states cover two
-frames (10 ns). States 0 to 3 integrate, states 4 to 7 read out and reset, and the other bank does the
-opposite.
+CLEAR is on where both counters of the pair are in states 2, 3, 6 or 7, so it opens half a period before
+the next EV closes instead of racing it, and the followers never read a floating share node. EV waits
+for the decode of the lagging path's last select of the bank, because N3 of a TSPC flop rises one
+inverter before Q3 falls. The strobe is released by a latch at the P270 edge in P270's states 1 and 5, so
+it rises about 1.6 ns into each share and comes every 5 ns exactly.
 
-| State | BANK | SEL_k | PARK | EV | RST |
-|---|---|---|---|---|---|
-| 0 to 3 (integrate) | on | unit k on in state k | off | off | off |
-| 4, 5 (share and read) | off | off | on | on | off |
-| 6 (reset) | off | off | on | on | on |
-| 7 (idle) | off | off | on | off | off |
+After a reset every counter is cleared. The phase generator restarts with P180 rising before P270, so
+P0's counter steps first, and the lagging counters are held while their leading counter is in state 0,
+each by an unloaded copy of that decode (doc/notes/sequencer-start-order.md).
 
-P0 integrates in the first half of each period and P180 in the second, so P0's counter steps half a period
-before P180's. EV joins a P0 bank with a P180 bank, so EV and RST of the I banks are decoded from the
-lagging counter of the pair (P180's), and those of the Q banks from P270's. Both banks of the pair have then
-finished their fourth window, and P0's BANK_A returns 0.625 ns after RST ends. The reset release is retimed
-so that the leading counter (P0, P90) always steps first after reset, whatever the release time.
+## Gain
 
-Every handover is break-before-make. Each bank's PARK line is the other bank's BANK line, so a bank must be
-off the input before its plates are parked. The leaving bank's line falls two gates after its own phase's
-falling edge, from a latch that held the counter's next state through the opposite window, while the
-arriving bank's line waits for the counter flop as well, so the flop's delay is the gap. EV and RST start at
-least 65 ps after the pair's BANK switches open. The qpsk and sequencer benches print these gaps.
+The array input holds the Gm drain behind C_c, the two W switches and the stub, which together carry one
+path's last voltage into the opposite path's window (C_A). The carried-charge factor is C_u / (C_u + 2 C_A),
+and XIP - XIN = k_p 4 G A / (2 pi fc C_u) for a peak gate voltage A. The path node carries a fraction
+r = C_pn / (C_pn + C_u) of each unit into the next unit of the same path, so the 800 MS/s stream goes
+through (1 - r) / (1 - r z^-1) before the four-tap sum. That keeps the nulls of the sum and its DC gain as
+long as P0 and P180 match, and the layout gives every path node the same length. The gap between one phase
+falling and its opposite rising only parks the Gm current on C_A until the next W closes.
 
-In state k the selected unit's switched plate is on its bank's BP, and the PHASE switch grounds BP during the
-window, so only that unit takes the current. The other three units of the bank have floating switched plates
-and keep their charge as the top node moves, each with its own plate parasitic (about 19 fF with its SEL and
-PARK junctions, 2.5 % of C_u). When the next unit is selected and its PHASE switch closes, the node returns to
-VREF apart from what C_p carried over.
-
-For readout the bank's top plates leave the input with their switched plates parked at VSS, and EV joins
-the bank with its cross-connected partner onto SHARE (P0.P with P180.N onto XIP, P0.N with P180.P onto XIN,
-and likewise P90 and P270 onto XQP and XQN), at VREF plus the signal, where the NMOS EV switch is strong. The
-PMOS follower reads SHARE directly. In state 6 RST, with EV still on, returns the bank and SHARE to VREF
-through a 40 um NMOS at VREF (about 25 ohm at ss_cold, with the four 8 um PARK switches in series on the
-differential part, about 25 ohm more), against about 3.2 pF, a time constant near 0.16 ns, so one 1.25 ns
-state leaves about 0.04 % of the old sample. The array bench prints the residue at every corner,
-differential and common mode apart.
-
-## Sequencer interface
-
-The select lines drive NMOS only, so their PMOS complements go. The bank lines follow each counter's
-last bit (BANK_A the complement of Q3, BANK_B Q3), but the leaving edge is taken from the own phase through
-a latch that holds the next value of Q3 (cells/tomquad_sequencer.sp), so it does not wait for the flop. EV and
-RST keep the first cut's decode but take it from P180's and P270's counters, gated by the pair's bank lines. The
-sequencer keeps EVIA, EVIB, EVQA and EVQB as nets, since the benches read the readout timing from them.
-
-| Signal | Lines | Load a line |
-|---|---|---|
-| SELx_k | 32 | two 20 um NMOS, about 60 fF |
-| BANKx_A, BANKx_B (also the other bank's PARK) | 8 | two 30 um NMOS and eight 8 um NMOS, about 0.2 pF |
-| EV (I A, I B, Q A, Q B) | 4 | four 20 um NMOS, about 0.1 pF |
-| RST | 4 | four 40 um NMOS, about 0.2 pF |
+Charge injection is no longer bottom-plate: W and SEL each put charge on a unit, mostly common mode, and
+their mismatch shows as offset.
 
 ## Buffer
 
-The four followers become PMOS source followers with their bulk tied to their source, each with a PMOS
-current source from VDD and loaded by the next stage's 2 pF. With SHARE at 0.1 V plus or minus 0.12 V the
-output sits near 0.57 V, and the current source keeps more than 0.15 V at 1.08 V and 105 C with the
-output 0.12 V above its level. doc/notes/follower-noise.md gives the sizes and their noise.
-
-## References
-
-VREF is a new reference, about 0.1 V, stiff against the resets (each returns about 3.2 pF to it every
-2.5 ns, one of four banks). VSHIFT is no longer used. VCMA stays the Gm's common-mode target.
-
-## Budgets that move
-
-| Item | First cut | Second cut estimate |
-|---|---|---|
-| Series switch resistance while integrating, ss_cold | 13.4 kohm | about 120 ohm at rest, 140 ohm at +0.12 V |
-| C_p on the array input | about 0.12 pF assumed, more in fact | about 0.5 pF, k_p about 0.43 |
-| Unit reset residue, ss_cold | 72 % | under 1 % |
-| Array MOS count | 420 | about 200 |
-
-## Noise at the source
-
-The source saw R_T = 1 kohm in parallel with the inductor's loss (about 1.44 kohm at Q = 10), 580 ohm at the
-chip. The on-chip termination is raised so that the inductor's loss carries most of the termination, and
-the bench L-match is retuned to step the 100 ohm source up to the new total. G times the resistance seen by
-the source rises with it, which lowers F_gm, and the tails' noise stays common mode.
-
-## What is checked
-
-| Item | Bench |
-|---|---|
-| switch resistance in series with a unit at VREF and VREF plus and minus 0.15 V, every corner | array block bench |
-| C_p of the array input by charge sharing | array block bench |
-| reset residue at every corner, differential and common mode | array block bench |
-| drain, array input and SHARE levels at every corner | qpsk (operating points) |
-| gaps between BANK, PARK, EV and RST lines at ss_cold and ff_cold | array and qpsk |
-| stage-by-stage gain at tt and ss_cold | qpsk and the Gm and array block benches |
-| bank-to-bank difference with a -15 dBm carrier | compress |
-| every specification row | as before |
+The four followers are PMOS source followers with their bulk tied to their source, each with a PMOS
+current source from VDD and loaded by the next stage's 2 pF. With the share node at 0.1 V plus or minus
+0.12 V the output sits near 0.57 V, and the current source keeps more than 0.15 V at 1.08 V and 105 C with
+the output 0.12 V above its level. doc/notes/follower-noise.md gives the sizes and their noise.
 
 ## As built
 
-The cell follows this plan with 200 MOS, 64 units and four coupling capacitors (cells/tomquad_array.sp), and
-the sequencer had 396 devices (434 since its bank lines are released by the phase edges). Three things were added while it was built. VREF comes from an NMOS
-follower biased from VBN, with 20 pF of cap_cmim, which sits in the bias cell (tomquad_vref in
-cells/tomquad_bias.sp) so that the drawn array holds only NMOS and MIM. Eight 2 um NMOS hold the array inputs and SHARE
-at VREF while the chip is in reset, so the coupling capacitors start charged to the drain level
-(doc/notes/array-input-start-level.md). The lagging counter of each pair is held while the leading one is in
-state 0, so the leading counter steps first after any reset release.
+The array bench (`signoff sim tests/cases/array_schematic.toml array --corner X`, schematic with wire
+estimates set to the extracted wiring, the Gm and its CMFB on the drains at the level that the chain shows)
+gives:
 
-Before the array was drawn, the array bench (`signoff sim signoff/tomquad.toml array --corner X`, schematic
-with estimated wire loads, Gm drain at VDD/2) gave:
+| Corner | VREF (V) | W + SEL at VREF - 0.15, VREF, VREF + 0.15 V (ohm) | C_A (pF) | of it behind C_c (pF) | C_pn (pF) | Reset residue, differential and common mode (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.111 | 59, 74, 103 | 0.223 | 0.177 | 0.225 | 0.002, 0.62 |
+| ss_hot | 0.112 | 83, 113, 183 | 0.217 | 0.169 | 0.228 | 0.17, 0.69 |
+| ss_cold | 0.102 | 64, 94, 176 | 0.221 | 0.174 | 0.227 | 0.05, 0.80 |
+| ff_cold | 0.110 | 48, 56, 71 | 0.232 | 0.187 | 0.223 | 0.00, 0.68 |
 
-| Corner | VREF (V) | Series path at VREF - 0.15, VREF, VREF + 0.15 V (ohm) | C_p, whole and array side (pF) | Reset residue, differential and common mode (%) |
-|---|---|---|---|---|
-| tt | 0.111 | 82, 87, 97 | 0.96, 0.70 | 0.007, -0.65 |
-| ss_hot | 0.112 | 117, 127, 150 | 0.98, 0.71 | 0.21, -1.24 |
-| ss_cold | 0.102 | 93, 103, 130 | 0.97, 0.70 | 0.07, -1.07 |
-| ff_cold | 0.110 | 66, 69, 74 | 0.96, 0.69 | 0.00, -0.42 |
+C_A is about 0.22 pF at every corner against 0.35 pF aimed at, so the carried-charge factor is about 0.63,
+and the path node carries r of about 0.23. The common-mode residue that is left follows VREF, which the
+clears pull by a few millivolts. The drawn input stub extracts at 20.3 fF against its 20 fF estimate, so
+C_A on the extracted array is the same within about 1 fF (inferred from the extraction, not measured by
+the bench, whose series-path part needs the schematic).
 
-The series path and the residue meet their targets. C_p is about twice the 0.5 pF budget, so k_p is near 0.28
-and the conversion gain is about 5 dB under what the budget allowed (doc/notes/array-input-capacitance.md).
-The handover gaps in the sequencer bench were at least 143 ps (BANK to its PARK) and 181 ps (EV after the
-pair's BANK opens) at ff_cold with the first bank line drivers. With the bank lines released by the phase
-edges they are at least 66 ps and 69 ps at ff_cold (sequencer bench, schematic, signoff sim after commit
-0489928).
+The sequencer bench (`signoff sim signoff/tomquad.toml sequencer --corner X`, extracted array) gives, for
+the leading and lagging paths at worst:
+
+| Corner | Select margin (ps) | Overlap inside a bank (ps) | Bank-boundary gap (ps) | EV after the last select (ps) | CLEAR off to next EV (ps) | EV off to the bank's next window (ps) | Strobe after EV, before CLEAR (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 285 | 188 | 38 | 158 | 673 | 863 | 1614, 500 |
+| ss_hot | 97 | 292 | 60 | 247 | 699 | 655 | 1475, 597 |
+| ss_cold | 109 | 287 | 57 | 242 | 696 | 662 | 1477, 600 |
+| ff_cold | 391 | 121 | 26 | 111 | 663 | 986 | 1692, 437 |
+
+The select margin misses its 100 ps aim by 3 ps at ss_hot, always at units 0 and 4 of the lagging paths
+(doc/notes/sequencer-select-margin.md). Inside a bank two adjacent selects overlap for up to 290 ps at the slow
+corners, which makes the two banks alternate (doc/notes/bank-alternation.md).
+
 
 ## Layout
 

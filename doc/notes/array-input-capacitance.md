@@ -25,3 +25,12 @@ from 103 to 127 ohm at ss_cold, and BANK at 40 um added 0.05 pF for 8 ohm less. 
 plan's first values. This row stays open, and the levers left are the drain level at ss_cold and the
 layout of the BP nodes. The first bench cut read C_p with the drains still recovering from the start-up
 (0.27 V at tt, 0.14 V at ss_cold), and the bench now waits 25 ns for them.
+
+## Third cut
+
+This note is overturned by the third cut (doc/array.md). The array input no longer carries the banks: it
+holds the Gm drain behind C_c, two window switches and a short stub. The array bench, on the schematic with
+wire estimates set to the extracted wiring, reads C_A = 0.22 pF at tt and ss_cold (0.217 to 0.232 pF over
+the four corners) against the 0.35 pF aim, 0.18 of it the drain side behind C_c. The drawn input stub
+extracts at 20.3 fF against its 20 fF estimate, so the extracted array carries the same within about 1 fF;
+the bench itself runs on the schematic, because its series-path part instantiates one path side alone.

@@ -29,3 +29,27 @@ rises at least 344 ps before a reset, and in the two crossings that were also pr
 (ff_hot_low and ss_hot_fast_passives) each bank hands over once a frame, the arriving bank joins 121 to
 384 ps before its own first window, and the strobe comes every 5.000 ns. The dynamic latch nodes hold their
 level through the opposite window at 105 C. Nothing failed, so no crossing was added as a row.
+
+## Third cut of the array and sequencer
+
+Every block bench was rerun once at the five crossings on the third cut (`signoff sim tests/cases/crossed.toml
+gm cmfb phasegen monitor sequencer --corner ...`, and the array bench through a copy of
+tests/cases/crossed.toml that names the array's schematic, since the array bench needs it). The Gm is the
+degenerated inverter-half Gm, the followers the wide ones.
+
+| Crossing | CMFB margin | Gm least margin | G | Array series path at +0.15 V | C_A | VREF | Phase edges | Select margin | Select overlap inside a bank | Bank-boundary gap | EV after last select | Reset to next window |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | 68 deg | 332 mV | 3.89 mS | 84 ohm | 0.223 pF | 0.118 V | 25 to 27 ps | 309 ps | 182 ps | 33 ps | 142 ps | 885 ps |
+| ff_hot_low | 82 deg | 150 mV | 3.41 mS | 132 ohm | 0.223 pF | 0.105 V | 32 to 33 ps | 270 ps | 168 ps | 42 ps | 174 ps | 855 ps |
+| ss_hot_fast_passives | 83 deg | 165 mV | 3.15 mS | 172 ohm | 0.222 pF | 0.096 V | 42 to 44 ps | 97 ps | 275 ps | 60 ps | 247 ps | 654 ps |
+| ss_cold_fast_passives | 74 deg | 225 mV | 3.72 mS | 163 ohm | 0.227 pF | 0.087 V | 38 to 39 ps | 108 ps | 284 ps | 57 ps | 242 ps | 660 ps |
+| ff_cold_slow_passives | 67 deg | 316 mV | 4.14 mS | 74 ohm | 0.223 pF | 0.128 V | 20 to 22 ps | 391 ps | 127 ps | 26 ps | 111 ps | 986 ps |
+
+Every block works at every crossing: the divider starts right with a 1250 ps period, every window has
+exactly one unit on its path node when it opens and closes, no edge is missing, CLEAR opens 661 to 707 ps
+before the next share, the strobe falls in the share states, and the monitor decides in the same order of
+duty as at the locked corners. The CMFB row holds (67 degrees at worst). The Gm's least saturation margin
+stays above 0.15 V with the drain 0.155 V off VCMA. The targets missed here are missed at the locked slow
+corners too: the select margin is 97 ps with slow transistors and fast passives against the 100 ps aim, the
+selects of a bank overlap (doc/notes/bank-alternation.md), and the phase edges reach 44 ps. Nothing failed,
+so no crossing was added as a row.

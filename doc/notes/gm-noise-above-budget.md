@@ -115,3 +115,9 @@ array input capacitance, before the follower or the Gm is worth more work. The r
 On the extracted array (.ci/run on 0489928) the chain's gain from the source EMF is -9.5 dB to XIP - XIN and
 -10.1 dB to OIP - OIN, so f_ktc rises to 74 and f_buf to 368, and the estimate reads 26.71 dB with the same
 f_term and f_gm. The drawn input wiring adds to C_p, which is the same cause as above.
+
+## Third cut
+
+With the third cut of the array (gain to XIP - XIN about 8.6 dB higher), the degenerated inverter-half Gm
+(f_gm 13.5, doc/notes/gm-inverter-halves.md) and the wider followers (f_buf 28.5, doc/notes/follower-noise.md),
+the noise bench at tt gives an estimate of 17.22 dB (f_term 0.61, f_ktc 9.07), which meets the row.

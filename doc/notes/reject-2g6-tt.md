@@ -146,3 +146,11 @@ topology: a BANK switch closed only during its own path's windows, with its own 
 parasitic is sampled at the end of its own window. Both need the one review that an architecture change
 gets, and the per-window BANK lines would cost about 0.5 mW by estimate. The exact select decode should
 come with it, with the bank lines on their own copies of Q3 and N3.
+
+## Third cut
+
+The topology change named above was built as the third cut: one window switch a path side at the coupling
+capacitor, units selected on their upper plates, nothing else on the array input. With the chain on the
+extracted third cut, the tones bench at tt reads 30.01 dB, and 30.09 to 30.70 dB over the five mismatch
+samples (signoff sim signoff/tomquad.toml tones --corner tt, before the sign-off run); the README gives every
+corner.

@@ -49,3 +49,9 @@ found after the last whole .ci/run and is not committed; whether to take it, or 
 handover change of doc/notes/reject-2g6-tt.md, needs a whole run.
 
 Not yet run with attempt 3: the mismatch samples, compress, noise, sense, cmfb and both faults.
+
+## Third cut
+
+The select lines of the third cut are driven by NAND decodes and drivers sized for their drawn lines, and
+no bank line remains. The README gives the crosstalk after trim at every corner from the sign-off run of
+the third cut.
