@@ -143,11 +143,7 @@ proc measure::strobe_samples {wave} {
     set inPhase [dict get $wave iout]
     set quadrature [dict get $wave qout]
 
-    set high [tcl::mathfunc::max {*}$strobe]
-    set low [tcl::mathfunc::min {*}$strobe]
-    if {$high - $low <= 0} {
-        error "strb does not toggle"
-    }
+    lassign [Swing $strobe strb] low high
     set middle [expr {($high + $low) / 2.0}]
 
     set samples {}
@@ -170,14 +166,20 @@ proc measure::Between {a b fraction} {
     return [expr {$a + ($b - $a) * $fraction}]
 }
 
-# Logic signals: crossings of half the swing, interpolated between rows
-
-proc measure::crossings {times values name} {
+# Least and largest value of a logic signal, which must toggle
+proc measure::Swing {values name} {
     set high [tcl::mathfunc::max {*}$values]
     set low [tcl::mathfunc::min {*}$values]
     if {$high - $low <= 0} {
         error "$name does not toggle"
     }
+    return [list $low $high]
+}
+
+# Logic signals: crossings of half the swing, interpolated between rows
+
+proc measure::crossings {times values name} {
+    lassign [Swing $values $name] low high
     set middle [expr {($high + $low) / 2.0}]
 
     set rises {}
@@ -596,11 +598,7 @@ proc measure::selected_windows {times phase select name {start 0.0}} {
 
 # Times where values first reach fraction of the way from low to high on each rise, interpolated
 proc measure::settled_rises {times values fraction name} {
-    set high [tcl::mathfunc::max {*}$values]
-    set low [tcl::mathfunc::min {*}$values]
-    if {$high - $low <= 0} {
-        error "$name does not toggle"
-    }
+    lassign [Swing $values $name] low high
     set level [expr {$low + $fraction * ($high - $low)}]
     set rises {}
     for {set k 1} {$k < [llength $times]} {incr k} {
@@ -665,11 +663,7 @@ proc measure::ValueAt {times values time} {
 
 # Bank of each strobed sample: A where bankA (the bank's readout line) is high at the strobe
 proc measure::sample_banks {times bankA samples name} {
-    set high [tcl::mathfunc::max {*}$bankA]
-    set low [tcl::mathfunc::min {*}$bankA]
-    if {$high - $low <= 0} {
-        error "$name does not toggle"
-    }
+    lassign [Swing $bankA $name] low high
     set middle [expr {($high + $low) / 2.0}]
     set banks {}
     foreach sample $samples {

@@ -48,85 +48,68 @@ The array is drawn in Magic, and every row runs on its extracted netlist.
 ## Results
 
 The chain's rows (signoff/tomquad.toml) run on the extracted array, with the other blocks as schematics.
-Every figure in this table comes from one `.ci/run` on a clean clone of commit 0489928 (2026-12-20). The
-worst corner of each row is given. The noise figure is an estimate from .noise and folded kT/C, because
-ngspice has no periodic noise analysis.
+Every figure in this section comes from one `signoff run` of both configurations on commit c8f7212
+(2026-12-21, working tree, the commits after it change no circuit, bench or configuration), unless it
+names another run. The worst corner of each row is given. The noise figure is an estimate from .noise and
+folded kT/C, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
 | qpsk_typical | 0 sign errors | 0 | qpsk, tt | met |
 | qpsk_corners | 0 sign errors | 0 | qpsk, every corner | met |
 | qpsk_length | at least 16 symbols | 16 | qpsk, every corner | met |
-| power | at most 16 mW | 15.45 mW | qpsk, tt | met |
-| reject_3g2 | at least 20 dB | 23.70 dB | tones, ss_hot (24.42 at ss_cold, 32.18 at tt, 33.52 at ff_cold) | met |
-| reject_2g6 | at least 20 dB | 11.77 dB | tones, ff_cold (15.47 at tt, 17.35 at ss_cold, 19.48 at ss_hot) | open |
-| reject_2g6_mismatch | at least 20 dB | 14.95 dB | tones, tt, 5 samples (up to 15.69) | open |
-| xtalk | at most -18 dB | -17.99 dB | trim, ss_cold (-20.05 at ss_hot, -38.27 at tt, -41.82 at ff_cold) | open |
-| xtalk_mismatch | at most -18 dB | -23.76 dB | trim, tt, 5 samples | met |
-| compression | within 1 dB | +0.347 dB | compress, ss_hot | met |
-| noise_figure | at most 18 dB | 26.71 dB (estimate) | noise, tt | open |
-| cmfb_stability | at least 45 degrees | 77.8 degrees | cmfb, ff_cold | met |
-| iq_sense (own row) | 45 to 135 degrees | 92.66 degrees | sense, tt | met |
-| reject_3g2_extracted (signoff/tomquad_array.toml) | at least 20 dB | 23.70 dB | tones of that configuration, ss_hot (24.68 at ss_cold, 32.08 at tt, 33.58 at ff_cold) | met |
+| power | at most 16 mW | 13.31 mW | qpsk, tt | met |
+| reject_3g2 | at least 20 dB | 27.07 dB | tones, ss_cold (27.83 at ss_hot, 35.03 at tt, 38.02 at ff_cold) | met |
+| reject_3g2_mismatch (own row) | at least 20 dB | 26.62 dB | tones, tt, 5 samples (up to 36.74) | met |
+| reject_2g6 | at least 20 dB | 29.73 dB | tones, ff_cold (30.01 at tt, 31.17 at ss_cold, 31.92 at ss_hot) | met |
+| reject_2g6_mismatch | at least 20 dB | 30.09 dB | tones, tt, 5 samples (up to 30.70) | met |
+| xtalk | at most -18 dB | -23.58 dB | trim, ss_cold (-28.22 at ss_hot, -32.86 at tt, -41.01 at ff_cold) | met |
+| xtalk_mismatch | at most -18 dB | -26.25 dB | trim, tt, 5 samples | met |
+| compression | within 1 dB | +0.011 dB | compress, ss_hot | met |
+| noise_figure | at most 18 dB | 17.41 dB (estimate) | noise, tt | met |
+| cmfb_stability | at least 45 degrees | 70.5 degrees | cmfb, ff_cold (71.2 at ss_cold, 74.7 at tt, 80.3 at ss_hot) | met |
+| iq_sense (own row) | 45 to 135 degrees | 95.67 degrees | sense, tt | met |
+| reject_3g2_extracted (signoff/tomquad_array.toml) | at least 20 dB | 26.96 dB | tones of that configuration, ss_cold (27.64 at ss_hot, 35.06 at tt, 38.20 at ff_cold) | met |
 | model_gain | within 1 dB | not built | | open |
 | cal_bench, cal_reset, flow rows | | not built | | open |
 
-Reported rows: output offset 1.34 to 1.90 mV over the corners (qpsk; the extracted array is not exactly
-symmetric, while the corner runs have no mismatch), crosstalk before trim -20.45 dB at worst (tt; -20.74 dB at
-worst over the samples), and after trim -17.99 dB at worst (ss_cold) against the -25 dB stretch goal, which
-is met at tt, ff_cold and in four of the five samples. The code is found at 1.2 V and 27 C and the chain then
-runs at the corner's own supply and temperature; at ss_cold code 20 reads -17.99 dB where code 16 reads
--30.29 dB (doc/notes/xtalk-trim-cold.md). The drift comes from the drawn select lines: with select
-drivers twice as wide a trim run gave -25.50 dB at ss_cold and -31.75 dB at ss_hot, but that change lost
-2.6 GHz rejection at the slow corners (11.12 dB at ss_cold), has not been through a whole .ci/run and is
-not committed. Every open row stands in signoff/pending with its figure, and each
-has a note in doc/notes/. signoff/tomquad_array.toml ends in SIGNOFF PASS: DRC and LVS clean, the row met at
-every corner, and its planted fault caught (12.02 dB at ss_hot, three corners of four under the row).
+Reported rows: output offset 0.18 to 0.28 mV over the corners (qpsk, no mismatch), crosstalk before trim
+-18.76 dB at worst (tt; -19.91 dB at worst over the samples), and after trim -23.58 dB at worst (ss_cold)
+against the -25 dB stretch goal, which is met at tt, ss_hot, ff_cold and in every sample. The code is found
+at 1.2 V and 27 C (20 at the corners, 19 or 20 in the samples) and the chain then runs at the corner's own
+supply and temperature. signoff/tomquad_array.toml ends in SIGNOFF PASS: DRC and LVS clean, the row met at
+every corner, and its planted fault caught (11.45 dB at ss_hot, every corner under the row, 11.45 to
+18.05 dB). The planted P90/P270 swap is caught by iq_sense (-80.71 degrees at tt).
 
-The bank lines are released by the phase edges (doc/notes/reject-3g2-slow.md), which brought the 3.2 GHz
-row back at the slow corners and let the chain run on the extracted array. On the schematic array the
-same sequencer gave reject_3g2 at 29.80 dB at ss_hot and 27.79 dB at ss_cold, and reject_2g6 at 12.62 dB
-at tt and 10.88 dB at ff_cold (tones, --samples 0, signoff sim before the commit). The 2.6 GHz leak that
-is left comes from the handover itself, which takes point samples of the array input inside the other
-path's windows (doc/notes/reject-2g6-tt.md).
+The noise estimate at tt is 1 + f_term + f_gm + f_ktc + f_buf with f_term 0.61, f_gm 13.5, f_ktc 9.6 and
+f_buf 30.3 (noise bench). The Gm's term fell from 25.3 with the degenerated inverter halves, and the
+followers' from 368 on the second cut, mostly through the gain that the third cut brings back and partly
+through wider followers (doc/notes/follower-noise.md).
 
-### Conversion gain and I/Q balance
+### Conversion gain, I/Q balance, banks and timing
 
-From the available source voltage to OIP - OIN (qpsk, same run; the schematic array of commit 9d29b5b in
-brackets):
+From the available source voltage to OIP - OIN, per corner (qpsk):
 
-| Corner | Conversion gain | I/Q gain imbalance | Kept span to segment edge |
-|---|---|---|---|
-| tt | -4.34 dB (-2.08) | 0.09 dB | 1.78 ns |
-| ss_hot | -7.08 dB (-7.00) | -0.11 dB | 1.44 ns |
-| ss_cold | -5.83 dB (-4.65) | -0.16 dB | 1.42 ns |
-| ff_cold | -3.10 dB (-2.24) | 0.02 dB | 1.59 ns |
+| Corner | Conversion gain | I/Q gain imbalance | Banks, offset I / Q | Banks, gain I / Q | Settling at the strobe, I / Q | Window widths | Power |
+|---|---|---|---|---|---|---|---|
+| tt | +5.31 dB | -0.02 dB | 0.08 / -0.06 mV | 0.57 / 0.62 dB | 0.16 / 0.13 % | 575 to 578 ps | 13.31 mW |
+| ss_hot | +2.83 dB | 0.10 dB | 0.04 / -0.04 mV | 0.49 / 0.53 dB | 0.52 / 1.27 % | 550 to 559 ps | 10.53 mW |
+| ss_cold | +4.02 dB | 0.05 dB | 0.08 / -0.10 mV | 0.50 / 0.57 dB | 0.31 / 0.54 % | 543 to 552 ps | 10.20 mW |
+| ff_cold | +6.89 dB | 0.07 dB | 0.10 / -0.11 mV | 0.66 / 0.62 dB | 0.57 / 0.78 % | 595 to 598 ps | 16.74 mW |
 
-The spread over the corners is 4.0 dB, against 10.2 dB in the first cut. With a -15 dBm carrier at ss_hot
-the two banks' samples differ by up to 5.18 mV (compress, bank_difference_mv), which is not fixed yet.
+The gain rose by 9.6 dB at tt over the drawn second cut (-4.34 dB), and spans 4.1 dB over the corners. The
+banks' offsets agree within 0.11 mV, but their gains differ by about 0.6 dB, and under a -15 dBm carrier
+at ss_hot consecutive samples step by 5.46 mV, 5.4 % of the carrier's own output (compress,
+bank_difference_pct), because the selects inside bank A overlap (doc/notes/bank-alternation.md). Settling
+is the output's distance from its value just before CLEAR, as a share of the symbol's output. The select
+margin before a window is 285 ps at tt, 101.5 ps at ss_cold and 95.6 ps at ss_hot, a bank's EV ends 655 to
+986 ps before its next window, and CLEAR opens 663 to 701 ps before the next share (qpsk).
 
-### Gain stage by stage
-
-Per volt available from the source, at 2.4 GHz, on the schematic before the array was drawn. The match's gate
-gain and G come from the gm bench, the gain to XIP - XIN and to OIP - OIN from the noise bench's chain
-transient (`signoff sim signoff/tomquad.toml noise --corner tt` and `--corner ss_cold` on 9d29b5b). The
-array's transimpedance is what is left: the gain to XIP - XIN over the gate gain and G, so it also holds the
-Gm's loading by C_p and its own r_out.
-
-| Stage | Plan | tt | ss_cold |
-|---|---|---|---|
-| match, gate volts per available volt | 3.16 | 3.12 | 3.15 |
-| Gm, G into each output | 3.0 mS | 3.42 mS | 3.45 mS |
-| array, XIP - XIN per mA of G (4 k_p / (2 pi fc C_u)) | 265 ohm (k_p 0.75) | 90 ohm | 62 ohm |
-| follower | 0.90 | 0.875 | 0.864 |
-| whole, available volt to OIP - OIN | +7.1 dB | -1.6 dB | -4.8 dB |
-
-The array stage holds the whole shortfall: k_p is near 0.28 with C_p = 0.97 pF on each array input, against
-0.75 with the 0.12 pF that the plan assumed. The transient gains here come from the largest difference of
-strobed samples two frames apart, which reads 0.5 dB above the qpsk bench's mean at tt (-2.08 dB) and
-0.1 dB below it at ss_cold (-4.65 dB). On the extracted array the noise bench's transient at tt gives -3.5 dB to
-XIP - XIN and -4.1 dB to OIP - OIN per available volt (.ci/run on 0489928), 2.5 dB under the schematic,
-because the drawn input wiring adds to C_p.
+At tt the blocks draw (qpsk, from each supply pin): phase generator 5.38 mW, buffer 2.78 mW, Gm 2.39 mW,
+sequencer 2.05 mW, bias 0.48 mW and monitor 0.12 mW. Under the -15 dBm carrier at ss_hot the Gm drains move
+between 0.30 and 0.78 V, 0.24 V from their mean at the peaks, which hold the switching steps as well as
+the carrier; the gm bench gives each Gm device at least 0.16 V of saturation margin with the drain
+0.155 V off VCMA at ss_hot, and the compression row holds.
 
 ## Layout
 
@@ -242,14 +225,15 @@ as settle_i_pct and settle_q_pct, and the results below give it.
 
 ## Known gaps
 
-Besides the open rows, these targets of the block plan are not met and are not rows of the specification:
-the array input carried C_p = 0.96 to 0.98 pF against the 0.5 pF budget on the schematic (array bench),
-and the drawn array adds about 0.11 pF of input wiring to that, which costs conversion gain and most of the
-noise figure; the two banks differ by up to 5.18 mV with a -15 dBm carrier at ss_hot (compress, .ci/run on
-0489928); the degenerated Gm's r_out is 2.27 kohm at tt against 2.7 kohm, its C_p reaches 204 fF at ff_cold against
-0.13 pF, and its imbalance between the PMOS and NMOS halves reaches -2.0 % at ss_cold against 0.5 % (gm
-bench, doc/notes/gm-inverter-halves.md); the phase edges reach 44 ps at the slow corners against 20 to 40 ps
-(phasegen bench). Their notes are in doc/notes/.
+Besides the rows that are not built yet, these aims of the design are not met and are not rows of the
+specification. The two banks of a path differ in gain by about 0.6 dB, and under a -15 dBm carrier at ss_hot
+consecutive samples step by 5.4 % of the carrier's output against the 1 % aimed at
+(doc/notes/bank-alternation.md, with two attempts). The select margin before a window is 95.6 ps at ss_hot
+against 100 ps (doc/notes/sequencer-select-margin.md). The conversion gain spans 4.1 dB over the corners
+against 3 dB. Q settles within 1.27 % of its final value at the strobe at ss_hot against 1 %. The phase
+generator draws 5.38 mW at tt against its 3.5 mW budget, although the chain stays at 13.31 mW. The Gm's
+r_out is 2.27 kohm at tt against 2.7 kohm, and the phase edges reach 44 ps at the slow corners against
+20 to 40 ps (phasegen bench). Their notes are in doc/notes/.
 
 ## Layout of the repository
 
