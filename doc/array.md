@@ -64,8 +64,11 @@ The cell has 156 MOS and 68 MIM.
 
 Each path's four-bit Johnson counter (0000 1000 1100 1110 1111 0111 0011 0001) steps on the falling edge of
 its own phase, so its selects change while its own W is open, inside the opposite path's window. A select
-is high in its own state alone, decoded from two adjacent bits by a NAND and a driver, and each select also
-waits for the decode of the one before it, so two units never meet on a path node. A unit integrates in its
+is high in its own state alone, decoded from two adjacent bits by a NAND and a driver. The selects of units
+0 and 4 also wait for the decode of the select before them, so the two banks never meet on a path node.
+Inside a bank the next select can rise before the last one falls, because QB of a TSPC flop moves one
+inverter before Q; that moves charge only between units of the same sum, but it makes the banks alternate
+(doc/notes/bank-alternation.md). A unit integrates in its
 state, floats on its upper plate until its bank is shared, is cleared to VREF with its partners through EV
 and CLEAR, and then floats at VREF until it is selected again.
 
