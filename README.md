@@ -48,9 +48,9 @@ The array is drawn in Magic, and every row runs on its extracted netlist.
 ## Results
 
 The chain's rows (signoff/tomquad.toml) run on the extracted array, with the other blocks as schematics.
-Every figure in this section comes from one `signoff run` of both configurations on commit c8f7212
-(2026-12-21, working tree, the commits after it change no circuit, bench or configuration), unless it
-names another run. The worst corner of each row is given. The noise figure is an estimate from .noise and
+Every figure in this section comes from the `.ci/run` on a clean clone of commit f9d40c7 (2026-12-21),
+unless it names another run; an earlier `signoff run` of both configurations on c8f7212, which differs
+from it in documents and the open list only, gave the same figures. The worst corner of each row is given. The noise figure is an estimate from .noise and
 folded kT/C, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst) | Where | Status |
@@ -133,28 +133,31 @@ the other blocks are schematics; the run folders hold the extracted array.
 
 | Bench | Kind | Simulated | What it prints | Wall minutes a run |
 |---|---|---|---|---|
-| qpsk | deck | 200 ns | sign errors, symbols, decoded symbols, power, offset, operating points, gains, I/Q imbalance, strobe timing, handover gaps | 41.9 at tt, 39.7 to 53.3 elsewhere |
-| tones | deck | 130 ns | 2.6 and 3.2 GHz rejection, gain, crosstalk at code 16 | 27.5 at tt, 26.1 to 36.5 elsewhere, 22.1 to 30.0 a sample |
-| trim | command | search, then 90 ns | code found at 1.2 V and 27 C, crosstalk at that code and at code 16, the drawn parameters of both decks | 23.5 to 32.4 at the corners, 17.9 to 23.8 a sample |
-| sense | deck | 50 ns | turn of I + jQ for a quarter-period advance of the carrier | 5.6 |
-| compress | deck | 70 ns | gain at -40 and -15 dBm, bank-to-bank difference | 6.7 at ss_hot |
-| noise | deck | .noise and 34 ns | each noise term, the gains used and the estimated noise figure | 6.7 |
+| qpsk | deck | 215 ns | sign errors, symbols, decoded symbols, power of each block, offset, operating points, gains, I/Q imbalance, the banks' offsets and gains, settling at the strobe, window widths, select margin, reset gaps, strobe timing | 31.6 at tt, 26.2 to 35.8 elsewhere |
+| tones | deck | 130 ns | 2.6 and 3.2 GHz rejection, gain, crosstalk at code 16 | 18.6 at tt, 15.9 to 24.6 elsewhere, 13.9 to 17.9 a sample |
+| trim | command | search, then 90 ns | code found at 1.2 V and 27 C, crosstalk at that code and at code 16, the drawn parameters of both decks | 17.0 to 19.4 at the corners, 12.7 to 15.5 a sample |
+| sense | deck | 50 ns | turn of I + jQ for a quarter-period advance of the carrier | 4.3 |
+| compress | deck | 70 ns | gain at -40 and -15 dBm, the banks' difference, the Gm drains' swing | 4.2 at ss_hot |
+| noise | deck | .noise and 34 ns | each noise term, the gains used and the estimated noise figure | 3.3 |
 | cmfb | deck | .ac | CMFB phase margin over every unity crossing, loop gain at DC | under 0.1 |
-| tones of signoff/tomquad_array.toml | deck | 90 ns | 3.2 GHz rejection, gain, crosstalk at code 16 | 20.7 at tt, 19.2 to 25.3 elsewhere |
+| tones of signoff/tomquad_array.toml | deck | 90 ns | 3.2 GHz rejection, gain, crosstalk at code 16 | 13.6 at tt, 12.2 to 16.3 elsewhere |
 
-Every time here comes from the `.ci/run` on a clean clone of 0489928 on this machine, with the array
-extracted. That run took 97.0 minutes in all. It shared the eight cores with two to four other simulations
-for its first 80 minutes, besides its own twelve to sixteen, so its times overstate those of a run alone.
-The chain's configuration took 91.3 minutes for its rows and 5.3 for its fault (swap_p90_p270, the sense
-bench at tt), and the array's configuration 25.5 minutes for its rows and 26.4 for its fault
-(long_phase_line, four tones runs after `make extracted`), at the same time as the chain's.
+Every time here comes from the `.ci/run` on a clean clone of f9d40c7 on this machine, with an empty HOME,
+which exited 0 in 65.4 minutes (3926 s): 180 tests passed, signoff/tomquad.toml ended SIGNOFF OPEN with only
+the rows that are not built yet open, and signoff/tomquad_array.toml ended SIGNOFF PASS. The chain's
+configuration took 59.8 minutes for its rows and 4.8 for its fault (swap_p90_p270, the sense bench at tt),
+and the array's configuration 16.4 minutes for its rows and 15.8 for its fault (long_phase_line, four tones
+runs after `make extracted`), at the same time as the chain's. For its first 36 minutes one more simulation
+(a fresh-clone `make qpsk`) shared the eight cores with CI's own twelve to sixteen.
 
-benches/chain.sp (40 ns at tt, the chain with the array's schematic) took 250 s here with four other runs
-sharing the machine, against 237 s alone last time here and 178 s on the machine of the earlier cuts, where
-the first cut's chain deck took 17.8 s a chain-ns. Scaled, this machine runs that first-cut deck at about
-23.7 s a chain-ns, slower than the slowest machine of this kind (20 s a chain-ns), so the 97.0 minutes here
-correspond to about 97.0 x 20 / 23.7 = 82 minutes there, within the 90 minutes. Every chain bench sets its
-`minutes` with margin for this machine and for twelve runs sharing eight cores.
+benches/chain.sp of the drawn second cut (40 ns at tt) took 142.8 s alone on this machine, against 237 s on
+the machine of the last sign-off, which ran the first cut's chain deck at about 23.7 s a chain-ns. This
+machine therefore runs that deck at about 23.7 x 142.8 / 237 = 14.3 s a chain-ns, and the 65.4 minutes here
+correspond to about 65.4 x 20 / 14.3 = 91.5 minutes on a machine at 20 s a chain-ns, 1.5 minutes over the
+90 that CI must fit there. The third cut's larger sequencer (518 MOS) and the qpsk burst's longer quiet and
+preamble segments cost that time, and the budget must be won back before more runs are added. The qpsk
+and tones runs have 75 and 55 minutes, which leaves margin at 20 s a chain-ns with twelve runs sharing
+eight cores.
 
 ## Tools
 
@@ -219,7 +222,7 @@ and each output's distance from its final value at the strobe.
 The outputs are valid around the rising edge of STRB, which a latch releases at the P270 edge, so it
 comes every 5 ns exactly. The I bank is shared 1.81 to 2.01 ns before that edge and the Q bank 1.51 to
 1.70 ns before it, and CLEAR starts 0.44 to 0.59 ns (I) and 0.75 to 0.89 ns (Q) after it, over the four
-corners (qpsk, share_to_strobe and strobe_to_clear, sign-off run on c8f7212). Those are
+corners (qpsk, share_to_strobe and strobe_to_clear, .ci/run on f9d40c7). Those are
 timing figures, not settling: how far each output still is from its final value at the strobe is printed
 as settle_i_pct and settle_q_pct, and the results below give it.
 
@@ -233,7 +236,8 @@ against 100 ps (doc/notes/sequencer-select-margin.md). The conversion gain spans
 against 3 dB. Q settles within 1.27 % of its final value at the strobe at ss_hot against 1 %. The phase
 generator draws 5.38 mW at tt against its 3.5 mW budget, although the chain stays at 13.31 mW. The Gm's
 r_out is 2.27 kohm at tt against 2.7 kohm, and the phase edges reach 44 ps at the slow corners against
-20 to 40 ps (phasegen bench). Their notes are in doc/notes/.
+20 to 40 ps (phasegen bench). CI's time, scaled to a machine at 20 s a chain-ns, is about 91.5 minutes
+against 90 (Bench times and CI). Their notes are in doc/notes/.
 
 ## Layout of the repository
 
