@@ -20,6 +20,12 @@ set start [dict get [lindex $segments 0] start]
 set period [expr {$measure::frame / 4}]
 set end [expr {[lindex $times end] - $measure::frame}]
 
+# Edges from the first segment on that leave a frame of record after them
+proc in_record {edges} {
+    global start end
+    return [lmap time $edges {expr {$time >= $start && $time <= $end ? $time : [continue]}}]
+}
+
 # Gain over the data symbols, offset removed
 set magnitudes {}
 set amplitudes {}
@@ -75,9 +81,9 @@ proc bank_split {run wave label} {
     set timed [dict get $run timed $label]
     set times [dict get $wave time]
     set result [dict create]
-    foreach sample $timed {
-        set bankI [measure::sample_banks $times [dict get $wave evia] [list $sample] evia]
-        set bankQ [measure::sample_banks $times [dict get $wave evqa] [list $sample] evqa]
+    set banksI [measure::sample_banks $times [dict get $wave evia] $timed evia]
+    set banksQ [measure::sample_banks $times [dict get $wave evqa] $timed evqa]
+    foreach sample $timed bankI $banksI bankQ $banksQ {
         if {$bankI ne $bankQ} {
             error "qpsk: the I and Q samples at [lindex $sample 0] s come from different banks"
         }
@@ -141,7 +147,7 @@ foreach path $paths {
         set line [dict get $wave sel${path}_$unit]
         set settled [measure::settled_rises $times $line 0.9 sel${path}_$unit]
         set windows [measure::selected_windows $times [dict get $wave p$path] $line sel${path}_$unit]
-        set kept [lmap time $settled {expr {$time >= $start && $time <= $end ? $time : [continue]}}]
+        set kept [in_record $settled]
         set selectMargin [expr {min($selectMargin, \
             [measure::least_gap $kept $windows $period sel${path}_$unit])}]
     }
@@ -151,7 +157,7 @@ foreach path $paths {
 set resetGap Inf
 foreach channel {I Q} readout {evia evqa} path {0 90} {
     set ends [lindex [measure::crossings $times [dict get $wave $readout] $readout] 1]
-    set ends [lmap time $ends {expr {$time >= $start && $time <= $end ? $time : [continue]}}]
+    set ends [in_record $ends]
     set windows [measure::selected_windows $times [dict get $wave p$path] [dict get $wave sel${path}_0] sel${path}_0]
     set resetGap [expr {min($resetGap, [measure::least_gap $ends $windows $measure::frame reset_to_window_$channel])}]
 }
@@ -160,7 +166,7 @@ foreach channel {I Q} readout {evia evqa} path {0 90} {
 set releaseGap Inf
 foreach channel {I Q} reset {cleari clearq} readout {evi evq} {
     set releases [lindex [measure::crossings $times [dict get $wave $reset] $reset] 1]
-    set releases [lmap time $releases {expr {$time >= $start && $time <= $end ? $time : [continue]}}]
+    set releases [in_record $releases]
     set shares [lindex [measure::crossings $times [dict get $wave $readout] $readout] 0]
     set releaseGap [expr {min($releaseGap, [measure::least_gap $releases $shares $period reset_to_share_$channel])}]
 }
