@@ -3,7 +3,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 CONFIG = signoff/tomquad.toml
 
-.PHONY: stim test qpsk signoff layout extracted layout-png
+.PHONY: stim test qpsk xtalk-cold signoff layout extracted layout-png
 
 # stimulus files, generated and committed
 stim:
@@ -17,6 +17,10 @@ test:
 qpsk: extracted
 	signoff sim $(CONFIG) qpsk --corner tt
 	grep -E '^(sent|decoded):' build/signoff/tomquad.sim.qpsk/spec/qpsk/tt/post.log
+
+# crosstalk after trim at ss_cold over thirteen mismatch samples, outside CI
+xtalk-cold: extracted
+	signoff sim tests/cases/xtalk_cold.toml trim --corner ss_cold --samples 13
 
 # whole sign-off, as CI runs it
 signoff:

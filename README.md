@@ -50,7 +50,8 @@ The array is drawn in Magic, and every row runs on its extracted netlist.
 The chain's rows (signoff/tomquad.toml) run on the extracted array, with the other blocks as schematics.
 Every figure in this section comes from the `.ci/run` on a clean clone of commit f9d40c7 (2026-12-21),
 unless it names another run; an earlier `signoff run` of both configurations on c8f7212, which differs
-from it in documents and the open list only, gave the same figures. The worst corner of each row is given. The noise figure is an estimate from .noise and
+from it in documents and the open list only, gave the same figures. The row xtalk_cold_mismatch is run
+outside CI by `make xtalk-cold`, and its figures come from that target on the circuit of 2f8e9ec. The worst corner of each row is given. The noise figure is an estimate from .noise and
 folded kT/C, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst) | Where | Status |
@@ -65,6 +66,7 @@ folded kT/C, because ngspice has no periodic noise analysis.
 | reject_2g6_mismatch | at least 20 dB | 30.09 dB | tones, tt, 5 samples (up to 30.70) | met |
 | xtalk | at most -18 dB | -23.58 dB | trim, ss_cold (-28.22 at ss_hot, -32.86 at tt, -41.01 at ff_cold) | met |
 | xtalk_mismatch | at most -18 dB | -26.25 dB | trim, tt, 5 samples | met |
+| xtalk_cold_mismatch (own row, tests/cases/xtalk_cold.toml) | at most -18 dB | -15.44 dB | trim, ss_cold, sample 13 of samples 1 to 13 (-18.18 at sample 2, -18.32 at sample 6) | not met |
 | compression | within 1 dB | +0.011 dB | compress, ss_hot | met |
 | noise_figure | at most 18 dB | 17.41 dB (estimate) | noise, tt | met |
 | cmfb_stability | at least 45 degrees | 70.5 degrees | cmfb, ff_cold (71.2 at ss_cold, 74.7 at tt, 80.3 at ss_hot) | met |
@@ -75,7 +77,8 @@ folded kT/C, because ngspice has no periodic noise analysis.
 
 Reported rows: output offset 0.18 to 0.28 mV over the corners (qpsk, no mismatch), crosstalk before trim
 -18.76 dB at worst (tt; -19.91 dB at worst over the samples), and after trim -23.58 dB at worst (ss_cold)
-against the -25 dB stretch goal, which is met at tt, ss_hot, ff_cold and in every sample. The code is found
+against the -25 dB stretch goal, which is met at tt, ss_hot and ff_cold, in the five samples at tt and in
+samples 1, 3, 5, 7, 8 and 12 at ss_cold, and missed in the other seven samples at ss_cold. The code is found
 at 1.2 V and 27 C (20 at the corners, 19 or 20 in the samples) and the chain then runs at the corner's own
 supply and temperature. signoff/tomquad_array.toml ends in SIGNOFF PASS: DRC and LVS clean, the row met at
 every corner, and its planted fault caught (11.45 dB at ss_hot, every corner under the row, 11.45 to
@@ -172,6 +175,7 @@ every failing item is on the open list in signoff/pending, which CI prints.
 ```
 make extracted   # draws the array (make layout) and writes the netlist that both configurations simulate
 make qpsk        # QPSK burst on transistors at typical, prints the sent and decoded symbols
+make xtalk-cold  # crosstalk after trim at ss_cold over samples 1 to 13, outside CI
 make test        # tests of the measurement, stimulus, trim and extraction scripts
 make signoff     # the sign-off of signoff/tomquad.toml, as CI runs it
 make layout-png  # redraws doc/tomquad_array_layout.png
