@@ -3,10 +3,11 @@
 .subckt tomquad_phasegen CKIN RSTB DUTY4 DUTY3 DUTY2 DUTY1 DUTY0 P0 P90 P180 P270 CK CKB RSTQ VDD VSS
 
 * input inverter
-* threshold near mid-supply for the bench's 30 ps edges, small gate load on the 50 ohm source
-XMI1 cki CKIN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* A fanout near three into the 36 um of clock switches keeps its edge fast. A slow edge here moves
+* the duty with temperature, and the code is fused at 27 C.
+XMI1 cki CKIN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 * twice the nmos for a balanced threshold
-XMI2 cki CKIN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XMI2 cki CKIN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
 
 * slew-rate-controlled duty adjuster
 * The slope of sra is set by rppd resistors, so that the step in duty moves less over the corners
@@ -153,60 +154,62 @@ XD270 sqb P270 VDD VSS tomquad_phasegen_driver
 
 * Static latch with complementary data. The pass gates overdrive a weak cross-coupled pair.
 .subckt tomquad_phasegen_latch Q QB D DB EN ENB VDD VSS
-* pass gate, strong against the keeper so the latch flips fast at slow corners
-XM1 D EN Q VSS sg13_lv_nmos w=1.5u l=0.13u
+* pass gate, wide for matching, since the monitor can't see a delay between the master and the slave
+XM1 D EN Q VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * pmos half, twice the nmos
-XM2 D ENB Q VDD sg13_lv_pmos w=3u l=0.13u
+XM2 D ENB Q VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * pass gate of the complement, same as the true side
-XM3 DB EN QB VSS sg13_lv_nmos w=1.5u l=0.13u
+XM3 DB EN QB VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * pmos half, twice the nmos
-XM4 DB ENB QB VDD sg13_lv_pmos w=3u l=0.13u
-* keeper, minimum width and longer so the pass gates win
-XM5 Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+XM4 DB ENB QB VDD sg13_lv_pmos w=6u l=0.13u ng=2
+* keeper, a tenth of the pass gate and longer so the pass gates win
+XM5 Q QB VSS VSS sg13_lv_nmos w=0.6u l=0.2u
 * keeper pmos, weak for the same reason
-XM6 Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XM6 Q QB VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 * keeper of the complement, same as above
-XM7 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+XM7 QB Q VSS VSS sg13_lv_nmos w=0.6u l=0.2u
 * keeper pmos of the complement
-XM8 QB Q VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XM8 QB Q VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 .ends tomquad_phasegen_latch
 
 * Two-input nor, drives one pass gate of the master
 .subckt tomquad_phasegen_nor Y A B VDD VSS
-* pull-down on the data input, drives a pass gate into the latch
-XM1 Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* pull-down on the data input, drives a pass gate into the latch, wide for matching
+XM1 Y A VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * pull-down on the reset input
-XM2 Y B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XM2 Y B VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * series pull-up on the reset input, twice for the stack
-XM3 mid B VDD VDD sg13_lv_pmos w=3u l=0.13u
+XM3 mid B VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * data pmos next to the output, same input load as the nand
-XM4 Y A mid VDD sg13_lv_pmos w=3u l=0.13u
+XM4 Y A mid VDD sg13_lv_pmos w=6u l=0.13u ng=2
 .ends tomquad_phasegen_nor
 
 * Two-input nand, the complement of the nor above
 .subckt tomquad_phasegen_nand Y A B VDD VSS
 * data nmos next to the output, twice for the stack, same input load as the nor
-XM1 Y A mid VSS sg13_lv_nmos w=3u l=0.13u
+XM1 Y A mid VSS sg13_lv_nmos w=6u l=0.13u ng=2
 * series pull-down on the reset input
-XM2 mid B VSS VSS sg13_lv_nmos w=3u l=0.13u
+XM2 mid B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 * pull-up on the data input
-XM3 Y A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XM3 Y A VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
 * pull-up on the reset input
-XM4 Y B VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XM4 Y B VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
 .ends tomquad_phasegen_nand
 
 * Phase driver, four inverters
 * The edges are limited by the slope into the last stage more than by its size, so the taper ends
 * at about two.
 .subckt tomquad_phasegen_driver A Y VDD VSS
-* first stage, light load on the latch node
-XM1 b A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* first stage
+* The first two stages set most of a phase's delay mismatch, which the monitor can't see, so they
+* are twice the width that speed alone needs.
+XM1 b A VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * twice the nmos
-XM2 b A VDD VDD sg13_lv_pmos w=3u l=0.13u
+XM2 b A VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * second stage
-XM3 c b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM3 c b VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * twice the nmos
-XM4 c b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
+XM4 c b VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
 * third stage
 XM5 d c VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 * twice the nmos

@@ -389,3 +389,9 @@ one reader who had only the specification and that plan: U1 to U6 are its findin
      - EV and CLEAR drivers sized for their drawn lines, C_pn printed per path.
      - array bench, sequencer bench
 
+   * - X1
+     - At ss_cold, sample 13 gave -15.44 dB after trim, from phase driver and latch mismatch that the
+       monitor can't see and 4 ps of duty drift since 27 C.
+     - serious
+     - Wider input inverter, latches, data gates and first driver stages.
+     - xtalk_cold_mismatch (``make xtalk-cold``)

@@ -51,7 +51,8 @@ The chain's rows (signoff/tomquad.toml) run on the extracted array, with the oth
 Every figure in this section comes from the `.ci/run` on a clean clone of commit f9d40c7 (2026-12-21),
 unless it names another run; an earlier `signoff run` of both configurations on c8f7212, which differs
 from it in documents and the open list only, gave the same figures. The row xtalk_cold_mismatch is run
-outside CI by `make xtalk-cold`, and its figures come from that target on the circuit of 2f8e9ec. The worst corner of each row is given. The noise figure is an estimate from .noise and
+outside CI by `make xtalk-cold`, and its figures come from that target on the present phase generator
+(doc/notes/xtalk-cold-mismatch.md). The worst corner of each row is given. The noise figure is an estimate from .noise and
 folded kT/C, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst) | Where | Status |
@@ -66,7 +67,7 @@ folded kT/C, because ngspice has no periodic noise analysis.
 | reject_2g6_mismatch | at least 20 dB | 30.09 dB | tones, tt, 5 samples (up to 30.70) | met |
 | xtalk | at most -18 dB | -23.58 dB | trim, ss_cold (-28.22 at ss_hot, -32.86 at tt, -41.01 at ff_cold) | met |
 | xtalk_mismatch | at most -18 dB | -26.25 dB | trim, tt, 5 samples | met |
-| xtalk_cold_mismatch (own row, tests/cases/xtalk_cold.toml) | at most -18 dB | -15.44 dB | trim, ss_cold, sample 13 of samples 1 to 13 (-18.18 at sample 2, -18.32 at sample 6) | not met |
+| xtalk_cold_mismatch (own row, tests/cases/xtalk_cold.toml) | at most -18 dB | -23.72 dB | trim, ss_cold, sample 11 of samples 1 to 13 (-24.21 at sample 6, -24.73 at sample 13) | met |
 | compression | within 1 dB | +0.011 dB | compress, ss_hot | met |
 | noise_figure | at most 18 dB | 17.41 dB (estimate) | noise, tt | met |
 | cmfb_stability | at least 45 degrees | 70.5 degrees | cmfb, ff_cold (71.2 at ss_cold, 74.7 at tt, 80.3 at ss_hot) | met |
@@ -78,7 +79,7 @@ folded kT/C, because ngspice has no periodic noise analysis.
 Reported rows: output offset 0.18 to 0.28 mV over the corners (qpsk, no mismatch), crosstalk before trim
 -18.76 dB at worst (tt; -19.91 dB at worst over the samples), and after trim -23.58 dB at worst (ss_cold)
 against the -25 dB stretch goal, which is met at tt, ss_hot and ff_cold, in the five samples at tt and in
-samples 1, 3, 5, 7, 8 and 12 at ss_cold, and missed in the other seven samples at ss_cold. The code is found
+ten of the thirteen samples at ss_cold, and missed in samples 6, 11 and 13 there. The code is found
 at 1.2 V and 27 C (20 at the corners, 19 or 20 in the samples) and the chain then runs at the corner's own
 supply and temperature. signoff/tomquad_array.toml ends in SIGNOFF PASS: DRC and LVS clean, the row met at
 every corner, and its planted fault caught (11.45 dB at ss_hot, every corner under the row, 11.45 to
@@ -239,8 +240,8 @@ consecutive samples step by 5.4 % of the carrier's output against the 1 % aimed 
 against 100 ps (doc/notes/sequencer-select-margin.md). The conversion gain spans 4.1 dB over the corners
 against 3 dB. Q settles within 1.27 % of its final value at the strobe at ss_hot against 1 %. The phase
 generator draws 5.38 mW at tt against its 3.5 mW budget, although the chain stays at 13.31 mW. The Gm's
-r_out is 2.27 kohm at tt against 2.7 kohm, and the phase edges reach 44 ps at the slow corners against
-20 to 40 ps (phasegen bench). CI's time, scaled to a machine at 20 s a chain-ns, is about 91.5 minutes
+r_out is 2.27 kohm at tt against 2.7 kohm, and the phase edges reach 40.4 ps at ss_hot (44.6 ps with twice
+the wire estimate) against 20 to 40 ps (phasegen bench). CI's time, scaled to a machine at 20 s a chain-ns, is about 91.5 minutes
 against 90 (Bench times and CI). Their notes are in doc/notes/.
 
 ## Layout of the repository
