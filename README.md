@@ -48,9 +48,8 @@ The array is drawn in Magic, and every row runs on its extracted netlist.
 ## Results
 
 The chain's rows (signoff/tomquad.toml) run on the extracted array, with the other blocks as schematics.
-Every figure in this section comes from the `.ci/run` on a clean clone of commit f9d40c7 (2026-12-21),
-unless it names another run; an earlier `signoff run` of both configurations on c8f7212, which differs
-from it in documents and the open list only, gave the same figures. The row xtalk_cold_mismatch is run
+Every figure in this section comes from the `.ci/run` on a clean clone of commit 1768588 (2026-12-21),
+unless it names another run. The row xtalk_cold_mismatch is run
 outside CI by `make xtalk-cold`, and its figures come from that target on the present phase generator
 (doc/notes/xtalk-cold-mismatch.md). The worst corner of each row is given. The noise figure is an estimate from .noise and
 folded kT/C, because ngspice has no periodic noise analysis.
@@ -60,33 +59,34 @@ folded kT/C, because ngspice has no periodic noise analysis.
 | qpsk_typical | 0 sign errors | 0 | qpsk, tt | met |
 | qpsk_corners | 0 sign errors | 0 | qpsk, every corner | met |
 | qpsk_length | at least 16 symbols | 16 | qpsk, every corner | met |
-| power | at most 16 mW | 13.31 mW | qpsk, tt | met |
-| reject_3g2 | at least 20 dB | 27.07 dB | tones, ss_cold (27.83 at ss_hot, 35.03 at tt, 38.02 at ff_cold) | met |
-| reject_3g2_mismatch (own row) | at least 20 dB | 26.62 dB | tones, tt, 5 samples (up to 36.74) | met |
-| reject_2g6 | at least 20 dB | 29.73 dB | tones, ff_cold (30.01 at tt, 31.17 at ss_cold, 31.92 at ss_hot) | met |
-| reject_2g6_mismatch | at least 20 dB | 30.09 dB | tones, tt, 5 samples (up to 30.70) | met |
-| xtalk | at most -18 dB | -23.58 dB | trim, ss_cold (-28.22 at ss_hot, -32.86 at tt, -41.01 at ff_cold) | met |
-| xtalk_mismatch | at most -18 dB | -26.25 dB | trim, tt, 5 samples | met |
+| power | at most 16 mW | 13.74 mW | qpsk, tt | met |
+| reject_3g2 | at least 20 dB | 30.30 dB | tones, ss_cold (30.37 at ss_hot, 36.25 at tt, 39.13 at ff_cold) | met |
+| reject_3g2_mismatch (own row) | at least 20 dB | 28.05 dB | tones, tt, 5 samples (up to 48.36) | met |
+| reject_2g6 | at least 20 dB | 28.88 dB | tones, ff_cold (30.12 at tt, 31.21 at ss_cold, 32.02 at ss_hot) | met |
+| reject_2g6_mismatch | at least 20 dB | 30.21 dB | tones, tt, 5 samples (up to 30.86) | met |
+| xtalk | at most -18 dB | -28.49 dB | trim, ss_hot (-32.20 at ss_cold, -33.70 at tt, -40.58 at ff_cold) | met |
+| xtalk_mismatch | at most -18 dB | -29.28 dB | trim, tt, 5 samples | met |
 | xtalk_cold_mismatch (own row, tests/cases/xtalk_cold.toml) | at most -18 dB | -23.72 dB | trim, ss_cold, sample 11 of samples 1 to 13 (-24.21 at sample 6, -24.73 at sample 13) | met |
-| compression | within 1 dB | +0.011 dB | compress, ss_hot | met |
-| noise_figure | at most 18 dB | 17.41 dB (estimate) | noise, tt | met |
+| compression | within 1 dB | +0.015 dB | compress, ss_hot | met |
+| noise_figure | at most 18 dB | 17.60 dB (estimate) | noise, tt | met |
 | cmfb_stability | at least 45 degrees | 70.5 degrees | cmfb, ff_cold (71.2 at ss_cold, 74.7 at tt, 80.3 at ss_hot) | met |
-| iq_sense (own row) | 45 to 135 degrees | 95.67 degrees | sense, tt | met |
-| reject_3g2_extracted (signoff/tomquad_array.toml) | at least 20 dB | 26.96 dB | tones of that configuration, ss_cold (27.64 at ss_hot, 35.06 at tt, 38.20 at ff_cold) | met |
+| iq_sense (own row) | 45 to 135 degrees | 89.0 degrees | sense, tt | met |
+| reject_3g2_extracted (signoff/tomquad_array.toml) | at least 20 dB | 30.19 dB | tones of that configuration, ss_cold (30.30 at ss_hot, 37.23 at tt, 41.85 at ff_cold) | met |
 | model_gain | within 1 dB | not built | | open |
 | cal_bench, cal_reset, flow rows | | not built | | open |
 
-Reported rows: output offset 0.18 to 0.28 mV over the corners (qpsk, no mismatch), crosstalk before trim
--18.76 dB at worst (tt; -19.91 dB at worst over the samples), and after trim -23.58 dB at worst (ss_cold)
-against the -25 dB stretch goal, which is met at tt, ss_hot and ff_cold, in the five samples at tt and in
-ten of the thirteen samples at ss_cold, and missed in samples 6, 11 and 13 there. The code is found
-at 1.2 V and 27 C (20 at the corners, 19 or 20 in the samples) and the chain then runs at the corner's own
+Reported rows: output offset 0.18 to 0.29 mV over the corners (qpsk, no mismatch), crosstalk before trim
+(at code 16) -27.80 dB at worst (ff_cold; -27.03 dB at worst over the samples at tt and -17.68 dB over those
+at ss_cold), and after trim -28.49 dB at worst (ss_hot) against the -25 dB stretch goal, which is met at
+every corner, in the five samples at tt and in ten of the thirteen samples at ss_cold, and missed in samples
+6, 11 and 13 there. The code is found at 1.2 V and 27 C (16 at tt, ss_hot and ss_cold, 14 at ff_cold, 15 or
+16 in the samples at tt and 15 to 20 in those at ss_cold), and the chain then runs at the corner's own
 supply and temperature. signoff/tomquad_array.toml ends in SIGNOFF PASS: DRC and LVS clean, the row met at
-every corner, and its planted fault caught (11.45 dB at ss_hot, every corner under the row, 11.45 to
-18.05 dB). The planted P90/P270 swap is caught by iq_sense (-80.71 degrees at tt).
+every corner, and its planted fault caught (11.75 dB at ss_hot, every corner under the row, 11.75 to
+18.37 dB). The planted P90/P270 swap is caught by iq_sense (-98.56 degrees at tt).
 
-The noise estimate at tt is 1 + f_term + f_gm + f_ktc + f_buf with f_term 0.61, f_gm 13.5, f_ktc 9.6 and
-f_buf 30.3 (noise bench). The Gm's term fell from 25.3 with the degenerated inverter halves, and the
+The noise estimate at tt is 1 + f_term + f_gm + f_ktc + f_buf with f_term 0.61, f_gm 13.5, f_ktc 10.2 and
+f_buf 32.2 (noise bench). The Gm's term fell from 25.3 with the degenerated inverter halves, and the
 followers' from 368 on the second cut, mostly through the gain that the third cut brings back and partly
 through wider followers (doc/notes/follower-noise.md).
 
@@ -96,22 +96,22 @@ From the available source voltage to OIP - OIN, per corner (qpsk):
 
 | Corner | Conversion gain | I/Q gain imbalance | Banks, offset I / Q | Banks, gain I / Q | Settling at the strobe, I / Q | Window widths | Power |
 |---|---|---|---|---|---|---|---|
-| tt | +5.31 dB | -0.02 dB | 0.08 / -0.06 mV | 0.57 / 0.62 dB | 0.16 / 0.13 % | 575 to 578 ps | 13.31 mW |
-| ss_hot | +2.83 dB | 0.10 dB | 0.04 / -0.04 mV | 0.49 / 0.53 dB | 0.52 / 1.27 % | 550 to 559 ps | 10.53 mW |
-| ss_cold | +4.02 dB | 0.05 dB | 0.08 / -0.10 mV | 0.50 / 0.57 dB | 0.31 / 0.54 % | 543 to 552 ps | 10.20 mW |
-| ff_cold | +6.89 dB | 0.07 dB | 0.10 / -0.11 mV | 0.66 / 0.62 dB | 0.57 / 0.78 % | 595 to 598 ps | 16.74 mW |
+| tt | +5.35 dB | -0.05 dB | 0.07 / -0.07 mV | 0.59 / 0.61 dB | 0.12 / 0.17 % | 581 to 585 ps | 13.74 mW |
+| ss_hot | +2.94 dB | 0.01 dB | 0.04 / -0.04 mV | 0.49 / 0.50 dB | 0.48 / 1.32 % | 558 to 564 ps | 10.87 mW |
+| ss_cold | +4.17 dB | -0.04 dB | 0.08 / -0.10 mV | 0.50 / 0.52 dB | 0.28 / 0.52 % | 553 to 559 ps | 10.56 mW |
+| ff_cold | +6.87 dB | 0.01 dB | 0.11 / -0.10 mV | 0.65 / 0.68 dB | 0.48 / 0.48 % | 598 to 601 ps | 17.25 mW |
 
-The gain rose by 9.6 dB at tt over the drawn second cut (-4.34 dB), and spans 4.1 dB over the corners. The
+The gain rose by 9.7 dB at tt over the drawn second cut (-4.34 dB), and spans 3.9 dB over the corners. The
 banks' offsets agree within 0.11 mV, but their gains differ by about 0.6 dB, and under a -15 dBm carrier
-at ss_hot consecutive samples step by 5.46 mV, 5.4 % of the carrier's own output (compress,
+at ss_hot consecutive samples step by 5.36 mV, 5.0 % of the carrier's own output (compress,
 bank_difference_pct), because the selects inside bank A overlap (doc/notes/bank-alternation.md). Settling
 is the output's distance from its value just before CLEAR, as a share of the symbol's output. The select
-margin before a window is 285 ps at tt, 101.5 ps at ss_cold and 95.6 ps at ss_hot, a bank's EV ends 655 to
-986 ps before its next window, and CLEAR opens 663 to 701 ps before the next share (qpsk).
+margin before a window is 283 ps at tt, 105.3 ps at ss_cold and 97.4 ps at ss_hot, a bank's EV ends 658 to
+986 ps before its next window, and CLEAR opens 664 to 703 ps before the next share (qpsk).
 
-At tt the blocks draw (qpsk, from each supply pin): phase generator 5.38 mW, buffer 2.78 mW, Gm 2.39 mW,
-sequencer 2.05 mW, bias 0.48 mW and monitor 0.12 mW. Under the -15 dBm carrier at ss_hot the Gm drains move
-between 0.30 and 0.78 V, 0.24 V from their mean at the peaks, which hold the switching steps as well as
+At tt the blocks draw (qpsk, from each supply pin): phase generator 5.80 mW, buffer 2.78 mW, Gm 2.39 mW,
+sequencer 2.06 mW, bias 0.48 mW and monitor 0.12 mW. Under the -15 dBm carrier at ss_hot the Gm drains move
+between 0.36 and 0.66 V, 0.18 V from their mean at the peaks, which hold the switching steps as well as
 the carrier; the gm bench gives each Gm device at least 0.16 V of saturation margin with the drain
 0.155 V off VCMA at ss_hot, and the compression row holds.
 
@@ -137,31 +137,36 @@ the other blocks are schematics; the run folders hold the extracted array.
 
 | Bench | Kind | Simulated | What it prints | Wall minutes a run |
 |---|---|---|---|---|
-| qpsk | deck | 215 ns | sign errors, symbols, decoded symbols, power of each block, offset, operating points, gains, I/Q imbalance, the banks' offsets and gains, settling at the strobe, window widths, select margin, reset gaps, strobe timing | 31.6 at tt, 26.2 to 35.8 elsewhere |
-| tones | deck | 130 ns | 2.6 and 3.2 GHz rejection, gain, crosstalk at code 16 | 18.6 at tt, 15.9 to 24.6 elsewhere, 13.9 to 17.9 a sample |
-| trim | command | search, then 90 ns | code found at 1.2 V and 27 C, crosstalk at that code and at code 16, the drawn parameters of both decks | 17.0 to 19.4 at the corners, 12.7 to 15.5 a sample |
-| sense | deck | 50 ns | turn of I + jQ for a quarter-period advance of the carrier | 4.3 |
-| compress | deck | 70 ns | gain at -40 and -15 dBm, the banks' difference, the Gm drains' swing | 4.2 at ss_hot |
-| noise | deck | .noise and 34 ns | each noise term, the gains used and the estimated noise figure | 3.3 |
+| qpsk | deck | 215 ns | sign errors, symbols, decoded symbols, power of each block, offset, operating points, gains, I/Q imbalance, the banks' offsets and gains, settling at the strobe, window widths, select margin, reset gaps, strobe timing | 54.3 at tt, 40.8 to 51.6 elsewhere |
+| tones | deck | 130 ns | 2.6 and 3.2 GHz rejection, gain, crosstalk at code 16 | 35.9 at tt, 25.5 to 32.5 elsewhere, 21.2 to 28.5 a sample |
+| trim | command | search, then 90 ns | code found at 1.2 V and 27 C, crosstalk at that code and at code 16, the drawn parameters of both decks | 21.6 to 28.5 at the corners, 21.1 to 25.4 a sample |
+| sense | deck | 50 ns | turn of I + jQ for a quarter-period advance of the carrier | 8.1 |
+| compress | deck | 70 ns | gain at -40 and -15 dBm, the banks' difference, the Gm drains' swing | 6.8 at ss_hot |
+| noise | deck | .noise and 34 ns | each noise term, the gains used and the estimated noise figure | 7.5 |
 | cmfb | deck | .ac | CMFB phase margin over every unity crossing, loop gain at DC | under 0.1 |
-| tones of signoff/tomquad_array.toml | deck | 90 ns | 3.2 GHz rejection, gain, crosstalk at code 16 | 13.6 at tt, 12.2 to 16.3 elsewhere |
+| tones of signoff/tomquad_array.toml | deck | 90 ns | 3.2 GHz rejection, gain, crosstalk at code 16 | 25.2 at tt, 19.7 to 24.2 elsewhere |
 
-Every time here comes from the `.ci/run` on a clean clone of f9d40c7 on this machine, with an empty HOME,
-which exited 0 in 65.4 minutes (3926 s): 180 tests passed, signoff/tomquad.toml ended SIGNOFF OPEN with only
-the rows that are not built yet open, and signoff/tomquad_array.toml ended SIGNOFF PASS. The chain's
-configuration took 59.8 minutes for its rows and 4.8 for its fault (swap_p90_p270, the sense bench at tt),
-and the array's configuration 16.4 minutes for its rows and 15.8 for its fault (long_phase_line, four tones
-runs after `make extracted`), at the same time as the chain's. For its first 36 minutes one more simulation
-(a fresh-clone `make qpsk`) shared the eight cores with CI's own twelve to sixteen.
+Every time here comes from the `.ci/run` on a clean clone of 1768588 on this machine, with an empty HOME,
+which exited 0 in 107.0 minutes (6420 s): 180 tests passed, signoff/tomquad.toml ended SIGNOFF OPEN with
+only the rows that are not built yet open, and signoff/tomquad_array.toml ended SIGNOFF PASS. The chain's
+configuration took 97.3 minutes for its rows and 8.3 for its fault (swap_p90_p270, the sense bench at tt),
+and the array's configuration 25.3 minutes for its rows and 23.0 for its fault (long_phase_line, four tones
+runs after `make extracted`), at the same time as the chain's. For its first 55 minutes one more simulation
+(a fresh-clone `make qpsk`) shared the eight cores with CI's own twelve to sixteen, and for its first 20
+minutes two block benches more.
 
-benches/chain.sp of the drawn second cut (40 ns at tt) took 142.8 s alone on this machine, against 237 s on
-the machine of the last sign-off, which ran the first cut's chain deck at about 23.7 s a chain-ns. This
-machine therefore runs that deck at about 23.7 x 142.8 / 237 = 14.3 s a chain-ns, and the 65.4 minutes here
-correspond to about 65.4 x 20 / 14.3 = 91.5 minutes on a machine at 20 s a chain-ns, 1.5 minutes over the
-90 that CI must fit there. The third cut's larger sequencer (518 MOS) and the qpsk burst's longer quiet and
-preamble segments cost that time, and the budget must be won back before more runs are added. The qpsk
-and tones runs have 75 and 55 minutes, which leaves margin at 20 s a chain-ns with twelve runs sharing
-eight cores.
+benches/chain.sp of the drawn second cut (40 ns at tt, from a checkout of 514f3d9) took 278 s alone on this
+machine, against 237 s on the machine of an earlier sign-off, which ran the first cut's chain deck at about
+23.7 s a chain-ns. This machine therefore runs that deck at about 23.7 x 278 / 237 = 27.8 s a chain-ns, and
+the 107.0 minutes here correspond to about 107.0 x 20 / 27.8 = 77 minutes on a machine at 20 s a chain-ns,
+inside the 90 that CI must fit there. The same scaling gave 91.5 minutes for the run before, on a machine
+at 14.3 s a chain-ns with less beside it, and the phase generator's change does not explain the difference,
+so the scaling by one deck's speed is rough to about 15 minutes. On this machine the qpsk and tones runs
+stayed within their 75 and 55 minutes.
+
+`make xtalk-cold` runs the trim bench at ss_cold without mismatch and in samples 1 to 13. It took 49 minutes
+on eight cores here on the present phase generator, and about two hours on the earlier one with other runs
+beside it.
 
 ## Tools
 
@@ -225,9 +230,9 @@ and each output's distance from its final value at the strobe.
 | MON_HI, MON_LO | out | CK duty above or below the dead zone |
 
 The outputs are valid around the rising edge of STRB, which a latch releases at the P270 edge, so it
-comes every 5 ns exactly. The I bank is shared 1.81 to 2.01 ns before that edge and the Q bank 1.51 to
-1.70 ns before it, and CLEAR starts 0.44 to 0.59 ns (I) and 0.75 to 0.89 ns (Q) after it, over the four
-corners (qpsk, share_to_strobe and strobe_to_clear, .ci/run on f9d40c7). Those are
+comes every 5 ns exactly. The I bank is shared 1.82 to 2.01 ns before that edge and the Q bank 1.50 to
+1.70 ns before it, and CLEAR starts 0.44 to 0.58 ns (I) and 0.75 to 0.89 ns (Q) after it, over the four
+corners (qpsk, share_to_strobe and strobe_to_clear, .ci/run on 1768588). Those are
 timing figures, not settling: how far each output still is from its final value at the strobe is printed
 as settle_i_pct and settle_q_pct, and the results below give it.
 
@@ -236,13 +241,12 @@ as settle_i_pct and settle_q_pct, and the results below give it.
 Besides the rows that are not built yet, these aims of the design are not met and are not rows of the
 specification. The two banks of a path differ in gain by about 0.6 dB, and under a -15 dBm carrier at ss_hot
 consecutive samples step by 5.4 % of the carrier's output against the 1 % aimed at
-(doc/notes/bank-alternation.md, with two attempts). The select margin before a window is 95.6 ps at ss_hot
-against 100 ps (doc/notes/sequencer-select-margin.md). The conversion gain spans 4.1 dB over the corners
-against 3 dB. Q settles within 1.27 % of its final value at the strobe at ss_hot against 1 %. The phase
-generator draws 5.38 mW at tt against its 3.5 mW budget, although the chain stays at 13.31 mW. The Gm's
+(doc/notes/bank-alternation.md, with two attempts). The select margin before a window is 97.4 ps at ss_hot
+against 100 ps (doc/notes/sequencer-select-margin.md). The conversion gain spans 3.9 dB over the corners
+against 3 dB. Q settles within 1.32 % of its final value at the strobe at ss_hot against 1 %. The phase
+generator draws 5.80 mW at tt against its 3.5 mW budget, although the chain stays at 13.74 mW. The Gm's
 r_out is 2.27 kohm at tt against 2.7 kohm, and the phase edges reach 40.4 ps at ss_hot (44.6 ps with twice
-the wire estimate) against 20 to 40 ps (phasegen bench). CI's time, scaled to a machine at 20 s a chain-ns, is about 91.5 minutes
-against 90 (Bench times and CI). Their notes are in doc/notes/.
+the wire estimate) against 20 to 40 ps (phasegen bench). Their notes are in doc/notes/.
 
 ## Layout of the repository
 

@@ -53,3 +53,22 @@ stays above 0.15 V with the drain 0.155 V off VCMA. The targets missed here are 
 corners too: the select margin is 97 ps with slow transistors and fast passives against the 100 ps aim, the
 selects of a bank overlap (doc/notes/bank-alternation.md), and the phase edges reach 44 ps. Nothing failed,
 so no crossing was added as a row.
+
+## Phase generator with the wider input inverter and divider
+
+The phase generator and monitor benches were rerun at the five crossings with the phase generator of
+doc/notes/xtalk-cold-mismatch.md (`signoff sim tests/cases/crossed.toml phasegen monitor --corner ...`,
+schematic). At every crossing the divider resets and starts right with a 1250 ps period, with the estimated
+wire and with twice that wire.
+
+| Crossing | Phase edges | With twice the wire | CK edge | Quadrature skew at code 16 | Power |
+|---|---|---|---|---|---|
+| ss_cold_high | 24.2 to 24.9 ps | 26.9 ps | 43.9 ps | 0.8 ps | 7.08 mW |
+| ff_hot_low | 29.9 to 30.7 ps | 33.0 ps | 52.9 ps | 2.4 ps | 5.11 mW |
+| ss_hot_fast_passives | 40.1 to 40.4 ps | 44.6 ps | 73.2 ps | -10.3 ps | 4.63 mW |
+| ss_cold_fast_passives | 35.8 to 36.5 ps | 40.7 ps | 65.7 ps | -10.5 ps | 4.63 mW |
+| ff_cold_slow_passives | 19.1 to 20.1 ps | 21.4 ps | 34.5 ps | 6.0 ps | 7.68 mW |
+
+The skew at code 16 is what the trim removes. The phase edges still pass 40 ps with slow transistors and
+fast passives, as at ss_hot. The monitor decides in the same order of duty as at the locked corners. Nothing
+failed, so no crossing was added as a row.
