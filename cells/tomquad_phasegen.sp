@@ -154,7 +154,8 @@ XD270 sqb P270 VDD VSS tomquad_phasegen_driver
 
 * Static latch with complementary data. The pass gates overdrive a weak cross-coupled pair.
 .subckt tomquad_phasegen_latch Q QB D DB EN ENB VDD VSS
-* pass gate, wide for matching, since the monitor can't see a delay between the master and the slave
+* pass gate, strong against the keeper, and wide for matching because the monitor can't see a delay
+* between the master and the slave
 XM1 D EN Q VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * pmos half, twice the nmos
 XM2 D ENB Q VDD sg13_lv_pmos w=6u l=0.13u ng=2
@@ -162,7 +163,7 @@ XM2 D ENB Q VDD sg13_lv_pmos w=6u l=0.13u ng=2
 XM3 DB EN QB VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * pmos half, twice the nmos
 XM4 DB ENB QB VDD sg13_lv_pmos w=6u l=0.13u ng=2
-* keeper, a tenth of the pass gate and longer so the pass gates win
+* keeper, a fifth of the nmos pass gate and longer so the pass gates win
 XM5 Q QB VSS VSS sg13_lv_nmos w=0.6u l=0.2u
 * keeper pmos, weak for the same reason
 XM6 Q QB VDD VDD sg13_lv_pmos w=0.6u l=0.2u
