@@ -61,7 +61,7 @@ devices, not one die.
 The built version has the input inverter at 6/12 um, the latch pass gates and keepers, the data gates and
 the first two stages of each phase driver at twice their widths. Its drift is -1.05 ps at ss_hot and
 +0.82 ps at ff_cold (+2.66 and +0.77 ps before), and the code that centres the monitor at 27 C is 16.6 at
-ss and tt and 14.5 at ff, against 19.7 and 16.9 before. Over seeds 1 to 12 and 14 to 16 the error at the
+ss, 16.8 at tt and 14.5 at ff, against 19.7 at ss and 16.9 at ff before. Over seeds 1 to 12 and 14 to 16 the error at the
 centred code is -0.71 ps mean and 1.56 ps sigma at 27 C, and -1.11 ps mean and 1.79 ps sigma at ss_cold,
 4.83 ps at worst (seed 16). In that die the first driver stage still gives 2.1 ps of it. The phase
 generator bench (signoff sim at tt and ss_cold, on both versions) gives 6.01 mW at tt against 5.58 mW,
