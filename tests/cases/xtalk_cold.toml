@@ -1,6 +1,6 @@
 # Crosstalk after trim at the slow, cold corner over thirteen mismatch samples, run by `make xtalk-cold`
-# outside CI, whose time can't hold thirteen trim runs. Sample 13 is the die whose divider and phase
-# drivers leave the largest timing error after trim among the samples that were drawn.
+# outside CI, whose time can't hold thirteen trim runs. Thirteen keeps seed 13 among them, which missed the
+# row on the earlier phase generator (doc/notes/xtalk-cold-mismatch.md).
 include = "signoff/tomquad.toml"
 name = "tomquad_xtalk_cold"
 
