@@ -79,11 +79,11 @@ Reported rows: output offset 0.18 to 0.29 mV over the corners (qpsk, no mismatch
 (at code 16) -27.80 dB at worst (ff_cold; -27.03 dB at worst over the samples at tt and -17.68 dB over those
 at ss_cold), and after trim -28.49 dB at worst (ss_hot) against the -25 dB stretch goal, which is met at
 every corner, in the five samples at tt and in ten of the thirteen samples at ss_cold, and missed in samples
-6, 11 and 13 there. The code is found at 1.2 V and 27 C (16 at tt, ss_hot and ss_cold, 14 at ff_cold, 15 or
-16 in the samples at tt and 15 to 20 in those at ss_cold), and the chain then runs at the corner's own
-supply and temperature. signoff/tomquad_array.toml ends in SIGNOFF PASS: DRC and LVS clean, the row met at
-every corner, and its planted fault caught (11.75 dB at ss_hot, every corner under the row, 11.75 to
-18.37 dB). The planted P90/P270 swap is caught by iq_sense (-98.56 degrees at tt).
+6, 11 and 13 there. The trim bench finds the code at 1.2 V and 27 C, and its log prints 16 at tt, ss_hot
+and ss_cold, 14 at ff_cold, 15 or 16 in the samples at tt and 15 to 20 in those at ss_cold (make
+xtalk-cold); the chain then runs at the corner's own supply and temperature. signoff/tomquad_array.toml
+ends in SIGNOFF PASS: DRC and LVS clean, the row met at every corner, and its planted fault caught
+(11.75 dB at ss_hot, every corner under the row, 11.75 to 18.37 dB). The planted P90/P270 swap is caught by iq_sense (-98.56 degrees at tt).
 
 The noise estimate at tt is 1 + f_term + f_gm + f_ktc + f_buf with f_term 0.61, f_gm 13.5, f_ktc 10.2 and
 f_buf 32.2 (noise bench). The Gm's term fell from 25.3 with the degenerated inverter halves, and the
@@ -221,13 +221,17 @@ and each output's distance from its final value at the strobe.
 |---|---|---|
 | VDDGM, VDDBIAS, VDDCK, VDDSEQ, VDDMON, VDDBUF, VSS | supply | 1.2 V (1.08 to 1.32 V), one pin a block (Gm, bias, phase generator, sequencer, monitor, buffer), joined by the chip |
 | RFP, RFN | in | RF input from the matching network |
-| CKIN | in | 1.6 GHz clock |
+| CKIN | in | 1.6 GHz clock, 50 % duty |
 | RSTB | in | asynchronous reset, active low, retimed on chip |
 | IBIAS | in | 100 uA bias current |
 | DUTY4 to DUTY0 | in | duty code, 16 is nominal |
 | OIP, OIN, OQP, OQN | out | I and Q samples, 200 MS/s |
 | STRB | out | 200 MHz sample strobe, the next stage samples on its rising edge |
 | MON_HI, MON_LO | out | CK duty above or below the dead zone |
+
+Every bench starts its transient from the DC operating point (the trim search's monitor deck computes it
+with the monitor's filter nodes preset by .ic). After power-up the samples are valid only once the bias,
+VREF and the Gm's common-mode loop have settled; no start-up run has been made, so no settling time is given.
 
 The outputs are valid around the rising edge of STRB, which a latch releases at the P270 edge, so it
 comes every 5 ns exactly. The I bank is shared 1.82 to 2.01 ns before that edge and the Q bank 1.50 to
