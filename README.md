@@ -162,7 +162,9 @@ the 107.0 minutes here correspond to about 107.0 x 20 / 27.8 = 77 minutes on a m
 inside the 90 that CI must fit there. The same scaling gave 91.5 minutes for the run before, on a machine
 at 14.3 s a chain-ns with less beside it, and the phase generator's change does not explain the difference,
 so the scaling by one deck's speed is rough to about 15 minutes. On this machine the qpsk and tones runs
-stayed within their 75 and 55 minutes.
+stayed within their 75 and 55 minutes. The `.ci/run` on a clean clone of 56232de (the same circuits, and
+the same figures in every row) exited 0 in 92.1 minutes (5526 s) here with nothing beside it, about
+92.1 x 20 / 27.8 = 66 minutes at 20 s a chain-ns.
 
 `make xtalk-cold` runs the trim bench at ss_cold without mismatch and in samples 1 to 13. It took 49 minutes
 on eight cores here on the present phase generator, and about two hours on the earlier one with other runs
