@@ -83,7 +83,8 @@ every corner, in the five samples at tt and in ten of the thirteen samples at ss
 and ss_cold, 14 at ff_cold, 15 or 16 in the samples at tt and 15 to 20 in those at ss_cold (make
 xtalk-cold); the chain then runs at the corner's own supply and temperature. signoff/tomquad_array.toml
 ends in SIGNOFF PASS: DRC and LVS clean, the row met at every corner, and its planted fault caught
-(11.75 dB at ss_hot, every corner under the row, 11.75 to 18.37 dB). The planted P90/P270 swap is caught by iq_sense (-98.56 degrees at tt).
+(11.75 dB at ss_hot, every corner under the row, 11.75 to 18.37 dB). The planted P90/P270 swap is caught
+by iq_sense (-98.56 degrees at tt).
 
 The noise estimate at tt is 1 + f_term + f_gm + f_ktc + f_buf with f_term 0.61, f_gm 13.5, f_ktc 10.2 and
 f_buf 32.2 (noise bench). The Gm's term fell from 25.3 with the degenerated inverter halves, and the
