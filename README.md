@@ -247,7 +247,7 @@ as settle_i_pct and settle_q_pct, and the results below give it.
 
 Besides the rows that are not built yet, these aims of the design are not met and are not rows of the
 specification. The two banks of a path differ in gain by about 0.6 dB, and under a -15 dBm carrier at ss_hot
-consecutive samples step by 5.4 % of the carrier's output against the 1 % aimed at
+consecutive samples step by 5.0 % of the carrier's output against the 1 % aimed at
 (doc/notes/bank-alternation.md, with two attempts). The select margin before a window is 97.4 ps at ss_hot
 against 100 ps (doc/notes/sequencer-select-margin.md). The conversion gain spans 3.9 dB over the corners
 against 3 dB. Q settles within 1.32 % of its final value at the strobe at ss_hot against 1 %. The phase
